@@ -18,7 +18,7 @@ ren     vdd    en     100
 * ----------------------------------------------------------------------------
 
 xenable vdd 0 en pd pd_b gyro_enable
-xref    vdd 0 pd pd_b vbp0 vbpq vbn0 vbnq vcn gyro_ptat
+xref    vdd 0 pd pd_b vbp0 vbpq vbn0 vbnq vcn vcn1 gyro_ptat
 
 * P unit on the PTAT line
 xunit   unit_d vbp0   vdd    vdd    sg13_hv_pmos w=8u l=2u ng=2

@@ -2,7 +2,7 @@
 * gyro_ptat.spice    PTAT and flat bias lines with start-up
 * ----------------------------------------------------------------------------
 
-.subckt gyro_ptat vdd vss pd pd_b vbp0 vbpq vbn0 vbnq vcn
+.subckt gyro_ptat vdd vss pd pd_b vbp0 vbpq vbn0 vbnq vcn vcn1
 
 * ----------------------------------------------------------------------------
 * PTAT core
@@ -153,6 +153,16 @@ xmn_cn   vcn      vcn      cn_s     vss      sg13_hv_nmos w=4u l=0.5u ng=1
 xq_cn1   cn_s     cn_s     cn_m     vss      npn13G2 Nx=1
 xq_cn2   cn_m     cn_m     vss      vss      npn13G2 Nx=1
 
+* Replica of a cascode on one VBE, for collectors that must sit one VBE up.
+* One flat P unit into four npn units gives the 2.5 uA per unit and
+* 2.5 uA per um of cascode width that the integrator chains carry.
+xmp_c1   vcn1     vbpq     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
+xmn_c1   vcn1     vcn1     c1_s     vss      sg13_hv_nmos w=4u l=0.5u ng=1
+xq_c1r1  c1_s     c1_s     vss      vss      npn13G2 Nx=1
+xq_c1r2  c1_s     c1_s     vss      vss      npn13G2 Nx=1
+xq_c1r3  c1_s     c1_s     vss      vss      npn13G2 Nx=1
+xq_c1r4  c1_s     c1_s     vss      vss      npn13G2 Nx=1
+
 * ----------------------------------------------------------------------------
 * Power-down switches
 * ----------------------------------------------------------------------------
@@ -168,5 +178,6 @@ xmn_s5   vbn0     pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
 xmn_s6   nq_c     pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
 xmn_s7   vbnq     pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
 xmn_s8   vcn      pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
+xmn_s9   vcn1     pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
 
 .ends
