@@ -20,28 +20,113 @@ xmp_cm2  core_b   vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 xmp_cm3  core_b   vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 xmp_cm4  core_b   vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 
-* collector level shift
-* The HBT breaks down near 1.7 V collector-emitter, and above 1.5 V its
-* avalanche current already skews the ratio. This resistor drops 0.7 V at
-* 40 uA. A diode here would starve the pair below 2 V of supply, and the
-* start-up kick then oscillates during a slow ramp.
-xr_cl    vbp0     core_c   vss               rppd w=0.5u l=34u
+* ratio side cascode
+* Holds the 64 collectors near one VBE, level with the diode side, so that
+* neither avalanche nor Early effect skews the ratio at high supply.
+xmn_cc   vbp0     core_g   core_c   vss      sg13_hv_nmos w=4u l=0.5u ng=1
 
-* delta VBE pair, 1 to 8
-* Units only, so the ratio is exactly the emitter count.
-xq_c1    core_b   core_b   vss      vss      npn13G2 Nx=1
-xq_c81   core_c   core_b   core_e   vss      npn13G2 Nx=1
-xq_c82   core_c   core_b   core_e   vss      npn13G2 Nx=1
-xq_c83   core_c   core_b   core_e   vss      npn13G2 Nx=1
-xq_c84   core_c   core_b   core_e   vss      npn13G2 Nx=1
-xq_c85   core_c   core_b   core_e   vss      npn13G2 Nx=1
-xq_c86   core_c   core_b   core_e   vss      npn13G2 Nx=1
-xq_c87   core_c   core_b   core_e   vss      npn13G2 Nx=1
-xq_c88   core_c   core_b   core_e   vss      npn13G2 Nx=1
+* cascode gate, VGS and VBE at the cascode's own densities
+xmp_cg   core_g   vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
+xmn_cg   core_g   core_g   cg_s     vss      sg13_hv_nmos w=1u l=0.5u ng=1
+xq_cg1   cg_s     cg_s     vss      vss      npn13G2 Nx=1
+xq_cg2   cg_s     cg_s     vss      vss      npn13G2 Nx=1
+* Slows the cascode gate at wake, where the fast ramp had stopped the
+* simulator in this replica.
+xc_cg    core_g   vss                        cap_cmim w=8u l=8u
+
+* delta VBE pair, 8 to 64 units
+* Eight units on the diode side keep its ohmic drop near 0.15 mV, because
+* the emitter resistance of npn13G2 moves by a quarter between HBT corners.
+xq_d1    core_b   core_b   core_x   vss      npn13G2 Nx=1
+xq_d2    core_b   core_b   core_x   vss      npn13G2 Nx=1
+xq_d3    core_b   core_b   core_x   vss      npn13G2 Nx=1
+xq_d4    core_b   core_b   core_x   vss      npn13G2 Nx=1
+xq_d5    core_b   core_b   core_x   vss      npn13G2 Nx=1
+xq_d6    core_b   core_b   core_x   vss      npn13G2 Nx=1
+xq_d7    core_b   core_b   core_x   vss      npn13G2 Nx=1
+xq_d8    core_b   core_b   core_x   vss      npn13G2 Nx=1
+xq_r01   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r02   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r03   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r04   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r05   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r06   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r07   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r08   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r09   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r10   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r11   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r12   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r13   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r14   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r15   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r16   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r17   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r18   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r19   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r20   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r21   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r22   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r23   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r24   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r25   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r26   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r27   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r28   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r29   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r30   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r31   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r32   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r33   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r34   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r35   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r36   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r37   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r38   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r39   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r40   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r41   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r42   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r43   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r44   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r45   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r46   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r47   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r48   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r49   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r50   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r51   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r52   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r53   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r54   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r55   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r56   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r57   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r58   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r59   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r60   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r61   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r62   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r63   core_c   core_b   core_e   vss      npn13G2 Nx=1
+xq_r64   core_c   core_b   core_e   vss      npn13G2 Nx=1
 
 * PTAT resistor
-* VT ln(8) over 40 uA at 27 C, wide for matching.
-xr_ptat  core_e   vss      vss               rppd w=2u l=10.5u
+* Sized for 40 uA at 27 C with the nf offset below. Wide for matching.
+xr_ptat  core_e   vss      vss               rppd w=2u l=13.4u
+
+* nf offset
+* The emission coefficient of npn13G2 rises by 0.015 %/K, so delta VBE grows
+* faster than T. A flat P unit drives 3.1 mV into these resistors under the
+* diode side, which puts I0 R/T at slow cold and at fast hot both about
+* 0.4 % above tt. The six resistors share the PTAT resistor's width and head,
+* so the offset and the part of R they take track it at every resistor corner.
+xmp_nx   core_x   vbpq     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
+xr_nx1   core_x   vss      vss               rppd w=2u l=14.2u
+xr_nx2   core_x   vss      vss               rppd w=2u l=14.2u
+xr_nx3   core_x   vss      vss               rppd w=2u l=14.2u
+xr_nx4   core_x   vss      vss               rppd w=2u l=14.2u
+xr_nx5   core_x   vss      vss               rppd w=2u l=14.2u
+xr_nx6   core_x   vss      vss               rppd w=2u l=14.2u
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -50,10 +135,17 @@ xr_ptat  core_e   vss      vss               rppd w=2u l=10.5u
 * A weak pull-up raises the kick gate while the core is idle, and the core
 * current pulls it back down through the detector. No capacitor is used, so
 * the kick repeats at every wake and during every supply ramp.
-* long and narrow, about 3 uA against the 40 uA detector
+* long and narrow, about 3 uA against the 20 uA detector
 xmp_su   su_g     pd       vdd      vdd      sg13_hv_pmos w=0.5u l=8u ng=1
-* detector, a unit mirror of the core diode
-xq_su    su_g     core_b   vss      vss      npn13G2 Nx=1
+* detector, half the diode side
+* It senses through a cascode on core_g, so it releases the kick only once
+* the ratio side conducts too. Sensing the diode side alone let the kick
+* cycle on a slow ramp while the ratio side was still starved.
+xmn_sd   su_g     core_g   su_c     vss      sg13_hv_nmos w=1u l=0.5u ng=1
+xq_su1   su_c     core_b   vss      vss      npn13G2 Nx=1
+xq_su2   su_c     core_b   vss      vss      npn13G2 Nx=1
+xq_su3   su_c     core_b   vss      vss      npn13G2 Nx=1
+xq_su4   su_c     core_b   vss      vss      npn13G2 Nx=1
 * kick, small to limit the start-up surge
 xmn_su   vbp0     su_g     vss      vss      sg13_hv_nmos w=1u l=1u ng=1
 
@@ -67,9 +159,11 @@ xmp_qd2  vbpq     vbpq     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 xmp_qd3  vbpq     vbpq     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 xmp_qd4  vbpq     vbpq     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 
-* PTAT share, N units below a level shift
+* PTAT share, N units below a cascode
 * The share also starts the VBE loop, which has an idle state of its own.
-xmn_ql   vbpq     vbpq     qp_c     vss      sg13_hv_nmos w=4u l=0.5u ng=1
+* Its cascode gate comes from the PTAT side, so the flat line needs nothing
+* of its own to start.
+xmn_ql   vbpq     core_g   qp_c     vss      sg13_hv_nmos w=1u l=0.5u ng=1
 xq_qp1   qp_c     vbn0     vss      vss      npn13G2 Nx=1
 xq_qp2   qp_c     vbn0     vss      vss      npn13G2 Nx=1
 xq_qp3   qp_c     vbn0     vss      vss      npn13G2 Nx=1
@@ -78,11 +172,14 @@ xq_qp5   qp_c     vbn0     vss      vss      npn13G2 Nx=1
 
 * VBE loop
 * Two P units feed the VBE device, and the follower puts its VBE on the
-* resistor and returns that current to the line diode.
+* resistor and returns that current to the line diode. Both collectors sit
+* behind cascodes, because the VBE device would otherwise see two VBE.
 xmp_vb1  vbe_c    vbpq     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 xmp_vb2  vbe_c    vbpq     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
-xq_vb    vbe_c    vbe_b    vss      vss      npn13G2 Nx=1
-xq_vf    vbpq     vbe_c    vbe_b    vss      npn13G2 Nx=1
+xmn_vc   vbe_c    core_g   vbe_m    vss      sg13_hv_nmos w=2u l=0.5u ng=1
+xq_vb    vbe_m    vbe_b    vss      vss      npn13G2 Nx=1
+xmn_vh   vbpq     vcn      vf_h     vss      sg13_hv_nmos w=4u l=0.5u ng=1
+xq_vf    vf_h     vbe_c    vbe_b    vss      npn13G2 Nx=1
 * Slows the loop turn-on, which is regenerative near 1.2 V during a slow ramp.
 xc_vb    vbe_c    vss                        cap_cmim w=8u l=8u
 * VBE over about 27 uA, trimmed for the flattest sum
@@ -95,19 +192,20 @@ xr_vbe   vbe_b    vss      vss               rppd w=1u l=107u
 * PTAT reference, two P units into eight N units
 xmp_nr1  n0_c     vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 xmp_nr2  n0_c     vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
-xq_nr1   n0_c     vbn0     vss      vss      npn13G2 Nx=1
-xq_nr2   n0_c     vbn0     vss      vss      npn13G2 Nx=1
-xq_nr3   n0_c     vbn0     vss      vss      npn13G2 Nx=1
-xq_nr4   n0_c     vbn0     vss      vss      npn13G2 Nx=1
-xq_nr5   n0_c     vbn0     vss      vss      npn13G2 Nx=1
-xq_nr6   n0_c     vbn0     vss      vss      npn13G2 Nx=1
-xq_nr7   n0_c     vbn0     vss      vss      npn13G2 Nx=1
-xq_nr8   n0_c     vbn0     vss      vss      npn13G2 Nx=1
+xmn_nc   n0_c     core_g   n0_s     vss      sg13_hv_nmos w=2u l=0.5u ng=1
+xq_nr1   n0_s     vbn0     vss      vss      npn13G2 Nx=1
+xq_nr2   n0_s     vbn0     vss      vss      npn13G2 Nx=1
+xq_nr3   n0_s     vbn0     vss      vss      npn13G2 Nx=1
+xq_nr4   n0_s     vbn0     vss      vss      npn13G2 Nx=1
+xq_nr5   n0_s     vbn0     vss      vss      npn13G2 Nx=1
+xq_nr6   n0_s     vbn0     vss      vss      npn13G2 Nx=1
+xq_nr7   n0_s     vbn0     vss      vss      npn13G2 Nx=1
+xq_nr8   n0_s     vbn0     vss      vss      npn13G2 Nx=1
 
 * beta helper
-* The collector sits one VSG below the supply to stay clear of avalanche.
-* Eight diode units load the emitter with 20 uA that tracks the line.
-xmp_nh   n0_h     n0_h     vdd      vdd      sg13_hv_pmos w=16u l=2u ng=4
+* Eight diode units load the emitter with 20 uA that tracks the line. The
+* collector returns to vdd through a cascode on two VBE.
+xmn_nh   vdd      core_g2  n0_h     vss      sg13_hv_nmos w=8u l=0.5u ng=2
 xq_nf    n0_h     n0_c     vbn0     vss      npn13G2 Nx=1
 xq_nl1   vbn0     vbn0     vss      vss      npn13G2 Nx=1
 xq_nl2   vbn0     vbn0     vss      vss      npn13G2 Nx=1
@@ -118,18 +216,28 @@ xq_nl6   vbn0     vbn0     vss      vss      npn13G2 Nx=1
 xq_nl7   vbn0     vbn0     vss      vss      npn13G2 Nx=1
 xq_nl8   vbn0     vbn0     vss      vss      npn13G2 Nx=1
 
-* flat reference, same arrangement from vbpq
+* helper cascode gate, two VBE
+* Taken from vbp0, since a gate from the flat side would wait for vbn0.
+xmp_g2   core_g2  vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
+xmn_g2   core_g2  core_g2  g2_s     vss      sg13_hv_nmos w=4u l=0.5u ng=1
+xq_g2u1  g2_s     g2_s     g2_m     vss      npn13G2 Nx=1
+xq_g2u2  g2_s     g2_s     g2_m     vss      npn13G2 Nx=1
+xq_g2l1  g2_m     g2_m     vss      vss      npn13G2 Nx=1
+xq_g2l2  g2_m     g2_m     vss      vss      npn13G2 Nx=1
+
+* flat reference, same arrangement from vbpq and the flat cascode lines
 xmp_qr1  nq_c     vbpq     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 xmp_qr2  nq_c     vbpq     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
-xq_qr1   nq_c     vbnq     vss      vss      npn13G2 Nx=1
-xq_qr2   nq_c     vbnq     vss      vss      npn13G2 Nx=1
-xq_qr3   nq_c     vbnq     vss      vss      npn13G2 Nx=1
-xq_qr4   nq_c     vbnq     vss      vss      npn13G2 Nx=1
-xq_qr5   nq_c     vbnq     vss      vss      npn13G2 Nx=1
-xq_qr6   nq_c     vbnq     vss      vss      npn13G2 Nx=1
-xq_qr7   nq_c     vbnq     vss      vss      npn13G2 Nx=1
-xq_qr8   nq_c     vbnq     vss      vss      npn13G2 Nx=1
-xmp_qh   nq_h     nq_h     vdd      vdd      sg13_hv_pmos w=16u l=2u ng=4
+xmn_qc   nq_c     vcn1     nq_s     vss      sg13_hv_nmos w=8u l=0.5u ng=2
+xq_qr1   nq_s     vbnq     vss      vss      npn13G2 Nx=1
+xq_qr2   nq_s     vbnq     vss      vss      npn13G2 Nx=1
+xq_qr3   nq_s     vbnq     vss      vss      npn13G2 Nx=1
+xq_qr4   nq_s     vbnq     vss      vss      npn13G2 Nx=1
+xq_qr5   nq_s     vbnq     vss      vss      npn13G2 Nx=1
+xq_qr6   nq_s     vbnq     vss      vss      npn13G2 Nx=1
+xq_qr7   nq_s     vbnq     vss      vss      npn13G2 Nx=1
+xq_qr8   nq_s     vbnq     vss      vss      npn13G2 Nx=1
+xmn_qh   vdd      vcn      nq_h     vss      sg13_hv_nmos w=4u l=0.5u ng=1
 xq_qf    nq_h     nq_c     vbnq     vss      npn13G2 Nx=1
 xq_ql1   vbnq     vbnq     vss      vss      npn13G2 Nx=1
 xq_ql2   vbnq     vbnq     vss      vss      npn13G2 Nx=1
@@ -179,5 +287,7 @@ xmn_s6   nq_c     pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
 xmn_s7   vbnq     pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
 xmn_s8   vcn      pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
 xmn_s9   vcn1     pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
+xmn_s10  core_g   pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
+xmn_s11  core_g2  pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
 
 .ends
