@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
-# Makefile    tests, sign-off and tables of gyrologfilter
+# Makefile    tests, sign-off, plots and tables of gyrologfilter
 # ----------------------------------------------------------------------------
 
 PYTHON ?= python3
 CONFIG  = signoff/gyrologfilter.toml
 
-.PHONY: test sim tables
+.PHONY: test sim probes blocks tables
 
 # unit tests, whole sign-off, then the open items
 test:
@@ -13,9 +13,22 @@ test:
 	signoff run $(CONFIG)
 	cat signoff/pending
 
-# benches that exist, typical corner
+# whole filter at the typical corner, then the response plots
 sim:
-	signoff sim $(CONFIG) startup --corner tt
+	signoff sim $(CONFIG) ac --corner tt --samples 0
+	signoff sim $(CONFIG) pulse --corner tt
+	signoff sim $(CONFIG) tone --corner tt
+	$(PYTHON) doc/plots.py
+
+# VCE probe lists, after any change to the cells
+probes:
+	$(PYTHON) benches/netlist.py
+
+# block benches at the typical corner
+blocks:
+	signoff sim benches/blocks.toml split --corner tt
+	signoff sim benches/blocks.toml integ --corner tt
+	signoff sim benches/blocks.toml out --corner tt
 
 tables:
 	$(PYTHON) tables/sweep.py

@@ -2,6 +2,9 @@
 * gyro_split.spice    geometric-mean class-AB splitter with K-node chains
 * ----------------------------------------------------------------------------
 
+* Self-heating of every npn13G2 is on unless a testbench sets hbt_selft=0.
+.param hbt_selft=1
+
 .subckt gyro_split vdd vss pd pd_b ia ib kup kun vbp0 vbpq vcn vcn1
 
 * ----------------------------------------------------------------------------
@@ -24,74 +27,74 @@ xmp_ib2  turn_b   ib       vdd      vdd      sg13_hv_pmos w=16u l=0.5u ng=2
 * ----------------------------------------------------------------------------
 
 * side a, 16 units, sinks from n2
-xq_ta1   turn_a   turn_a   vss      vss      npn13G2 Nx=1
-xq_ta2   turn_a   turn_a   vss      vss      npn13G2 Nx=1
-xq_ta3   turn_a   turn_a   vss      vss      npn13G2 Nx=1
-xq_ta4   turn_a   turn_a   vss      vss      npn13G2 Nx=1
-xq_ta5   turn_a   turn_a   vss      vss      npn13G2 Nx=1
-xq_ta6   turn_a   turn_a   vss      vss      npn13G2 Nx=1
-xq_ta7   turn_a   turn_a   vss      vss      npn13G2 Nx=1
-xq_ta8   turn_a   turn_a   vss      vss      npn13G2 Nx=1
-xq_ta9   turn_a   turn_a   vss      vss      npn13G2 Nx=1
-xq_ta10  turn_a   turn_a   vss      vss      npn13G2 Nx=1
-xq_ta11  turn_a   turn_a   vss      vss      npn13G2 Nx=1
-xq_ta12  turn_a   turn_a   vss      vss      npn13G2 Nx=1
-xq_ta13  turn_a   turn_a   vss      vss      npn13G2 Nx=1
-xq_ta14  turn_a   turn_a   vss      vss      npn13G2 Nx=1
-xq_ta15  turn_a   turn_a   vss      vss      npn13G2 Nx=1
-xq_ta16  turn_a   turn_a   vss      vss      npn13G2 Nx=1
+xq_ta1   turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta2   turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta3   turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta4   turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta5   turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta6   turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta7   turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta8   turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta9   turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta10  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta11  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta12  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta13  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta14  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta15  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta16  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
-xq_ma1   n2       turn_a   vss      vss      npn13G2 Nx=1
-xq_ma2   n2       turn_a   vss      vss      npn13G2 Nx=1
-xq_ma3   n2       turn_a   vss      vss      npn13G2 Nx=1
-xq_ma4   n2       turn_a   vss      vss      npn13G2 Nx=1
-xq_ma5   n2       turn_a   vss      vss      npn13G2 Nx=1
-xq_ma6   n2       turn_a   vss      vss      npn13G2 Nx=1
-xq_ma7   n2       turn_a   vss      vss      npn13G2 Nx=1
-xq_ma8   n2       turn_a   vss      vss      npn13G2 Nx=1
-xq_ma9   n2       turn_a   vss      vss      npn13G2 Nx=1
-xq_ma10  n2       turn_a   vss      vss      npn13G2 Nx=1
-xq_ma11  n2       turn_a   vss      vss      npn13G2 Nx=1
-xq_ma12  n2       turn_a   vss      vss      npn13G2 Nx=1
-xq_ma13  n2       turn_a   vss      vss      npn13G2 Nx=1
-xq_ma14  n2       turn_a   vss      vss      npn13G2 Nx=1
-xq_ma15  n2       turn_a   vss      vss      npn13G2 Nx=1
-xq_ma16  n2       turn_a   vss      vss      npn13G2 Nx=1
+xq_ma1   n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma2   n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma3   n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma4   n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma5   n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma6   n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma7   n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma8   n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma9   n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma10  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma11  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma12  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma13  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma14  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma15  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma16  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * side b, 16 units, sinks from n1
-xq_tb1   turn_b   turn_b   vss      vss      npn13G2 Nx=1
-xq_tb2   turn_b   turn_b   vss      vss      npn13G2 Nx=1
-xq_tb3   turn_b   turn_b   vss      vss      npn13G2 Nx=1
-xq_tb4   turn_b   turn_b   vss      vss      npn13G2 Nx=1
-xq_tb5   turn_b   turn_b   vss      vss      npn13G2 Nx=1
-xq_tb6   turn_b   turn_b   vss      vss      npn13G2 Nx=1
-xq_tb7   turn_b   turn_b   vss      vss      npn13G2 Nx=1
-xq_tb8   turn_b   turn_b   vss      vss      npn13G2 Nx=1
-xq_tb9   turn_b   turn_b   vss      vss      npn13G2 Nx=1
-xq_tb10  turn_b   turn_b   vss      vss      npn13G2 Nx=1
-xq_tb11  turn_b   turn_b   vss      vss      npn13G2 Nx=1
-xq_tb12  turn_b   turn_b   vss      vss      npn13G2 Nx=1
-xq_tb13  turn_b   turn_b   vss      vss      npn13G2 Nx=1
-xq_tb14  turn_b   turn_b   vss      vss      npn13G2 Nx=1
-xq_tb15  turn_b   turn_b   vss      vss      npn13G2 Nx=1
-xq_tb16  turn_b   turn_b   vss      vss      npn13G2 Nx=1
+xq_tb1   turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb2   turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb3   turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb4   turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb5   turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb6   turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb7   turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb8   turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb9   turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb10  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb11  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb12  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb13  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb14  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb15  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb16  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
-xq_mb1   n1       turn_b   vss      vss      npn13G2 Nx=1
-xq_mb2   n1       turn_b   vss      vss      npn13G2 Nx=1
-xq_mb3   n1       turn_b   vss      vss      npn13G2 Nx=1
-xq_mb4   n1       turn_b   vss      vss      npn13G2 Nx=1
-xq_mb5   n1       turn_b   vss      vss      npn13G2 Nx=1
-xq_mb6   n1       turn_b   vss      vss      npn13G2 Nx=1
-xq_mb7   n1       turn_b   vss      vss      npn13G2 Nx=1
-xq_mb8   n1       turn_b   vss      vss      npn13G2 Nx=1
-xq_mb9   n1       turn_b   vss      vss      npn13G2 Nx=1
-xq_mb10  n1       turn_b   vss      vss      npn13G2 Nx=1
-xq_mb11  n1       turn_b   vss      vss      npn13G2 Nx=1
-xq_mb12  n1       turn_b   vss      vss      npn13G2 Nx=1
-xq_mb13  n1       turn_b   vss      vss      npn13G2 Nx=1
-xq_mb14  n1       turn_b   vss      vss      npn13G2 Nx=1
-xq_mb15  n1       turn_b   vss      vss      npn13G2 Nx=1
-xq_mb16  n1       turn_b   vss      vss      npn13G2 Nx=1
+xq_mb1   n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb2   n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb3   n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb4   n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb5   n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb6   n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb7   n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb8   n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb9   n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb10  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb11  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb12  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb13  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb14  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb15  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb16  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * ----------------------------------------------------------------------------
 * Splitter
@@ -99,114 +102,114 @@ xq_mb16  n1       turn_b   vss      vss      npn13G2 Nx=1
 
 * stack of two junctions at Iq, four flat P units
 xmp_st   stack    vbpq     vdd      vdd      sg13_hv_pmos w=32u l=2u ng=8
-xq_s1    stack    stack    stack_m  vss      npn13G2 Nx=1
-xq_s2    stack    stack    stack_m  vss      npn13G2 Nx=1
-xq_s3    stack    stack    stack_m  vss      npn13G2 Nx=1
-xq_s4    stack    stack    stack_m  vss      npn13G2 Nx=1
-xq_s5    stack    stack    stack_m  vss      npn13G2 Nx=1
-xq_s6    stack    stack    stack_m  vss      npn13G2 Nx=1
-xq_s7    stack    stack    stack_m  vss      npn13G2 Nx=1
-xq_s8    stack    stack    stack_m  vss      npn13G2 Nx=1
-xq_s9    stack    stack    stack_m  vss      npn13G2 Nx=1
-xq_s10   stack    stack    stack_m  vss      npn13G2 Nx=1
-xq_s11   stack    stack    stack_m  vss      npn13G2 Nx=1
-xq_s12   stack    stack    stack_m  vss      npn13G2 Nx=1
-xq_s13   stack    stack    stack_m  vss      npn13G2 Nx=1
-xq_s14   stack    stack    stack_m  vss      npn13G2 Nx=1
-xq_s15   stack    stack    stack_m  vss      npn13G2 Nx=1
-xq_s16   stack    stack    stack_m  vss      npn13G2 Nx=1
+xq_s1    stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_s2    stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_s3    stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_s4    stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_s5    stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_s6    stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_s7    stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_s8    stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_s9    stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_s10   stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_s11   stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_s12   stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_s13   stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_s14   stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_s15   stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_s16   stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
 
-xq_r1    stack_m  stack_m  vss      vss      npn13G2 Nx=1
-xq_r2    stack_m  stack_m  vss      vss      npn13G2 Nx=1
-xq_r3    stack_m  stack_m  vss      vss      npn13G2 Nx=1
-xq_r4    stack_m  stack_m  vss      vss      npn13G2 Nx=1
-xq_r5    stack_m  stack_m  vss      vss      npn13G2 Nx=1
-xq_r6    stack_m  stack_m  vss      vss      npn13G2 Nx=1
-xq_r7    stack_m  stack_m  vss      vss      npn13G2 Nx=1
-xq_r8    stack_m  stack_m  vss      vss      npn13G2 Nx=1
-xq_r9    stack_m  stack_m  vss      vss      npn13G2 Nx=1
-xq_r10   stack_m  stack_m  vss      vss      npn13G2 Nx=1
-xq_r11   stack_m  stack_m  vss      vss      npn13G2 Nx=1
-xq_r12   stack_m  stack_m  vss      vss      npn13G2 Nx=1
-xq_r13   stack_m  stack_m  vss      vss      npn13G2 Nx=1
-xq_r14   stack_m  stack_m  vss      vss      npn13G2 Nx=1
-xq_r15   stack_m  stack_m  vss      vss      npn13G2 Nx=1
-xq_r16   stack_m  stack_m  vss      vss      npn13G2 Nx=1
+xq_r1    stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r2    stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r3    stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r4    stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r5    stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r6    stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r7    stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r8    stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r9    stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r10   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r11   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r12   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r13   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r14   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r15   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r16   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * node n1, 16-unit diode carries u+
-xq_d1_1  n1       n1       vss      vss      npn13G2 Nx=1
-xq_d1_2  n1       n1       vss      vss      npn13G2 Nx=1
-xq_d1_3  n1       n1       vss      vss      npn13G2 Nx=1
-xq_d1_4  n1       n1       vss      vss      npn13G2 Nx=1
-xq_d1_5  n1       n1       vss      vss      npn13G2 Nx=1
-xq_d1_6  n1       n1       vss      vss      npn13G2 Nx=1
-xq_d1_7  n1       n1       vss      vss      npn13G2 Nx=1
-xq_d1_8  n1       n1       vss      vss      npn13G2 Nx=1
-xq_d1_9  n1       n1       vss      vss      npn13G2 Nx=1
-xq_d1_10 n1       n1       vss      vss      npn13G2 Nx=1
-xq_d1_11 n1       n1       vss      vss      npn13G2 Nx=1
-xq_d1_12 n1       n1       vss      vss      npn13G2 Nx=1
-xq_d1_13 n1       n1       vss      vss      npn13G2 Nx=1
-xq_d1_14 n1       n1       vss      vss      npn13G2 Nx=1
-xq_d1_15 n1       n1       vss      vss      npn13G2 Nx=1
-xq_d1_16 n1       n1       vss      vss      npn13G2 Nx=1
+xq_d1_1  n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_2  n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_3  n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_4  n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_5  n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_6  n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_7  n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_8  n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_9  n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_10 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_11 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_12 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_13 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_14 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_15 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_16 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * follower onto n1, sources Iq^2/u+
-xq_f1_1  fol_1    stack    n1       vss      npn13G2 Nx=1
-xq_f1_2  fol_1    stack    n1       vss      npn13G2 Nx=1
-xq_f1_3  fol_1    stack    n1       vss      npn13G2 Nx=1
-xq_f1_4  fol_1    stack    n1       vss      npn13G2 Nx=1
-xq_f1_5  fol_1    stack    n1       vss      npn13G2 Nx=1
-xq_f1_6  fol_1    stack    n1       vss      npn13G2 Nx=1
-xq_f1_7  fol_1    stack    n1       vss      npn13G2 Nx=1
-xq_f1_8  fol_1    stack    n1       vss      npn13G2 Nx=1
-xq_f1_9  fol_1    stack    n1       vss      npn13G2 Nx=1
-xq_f1_10 fol_1    stack    n1       vss      npn13G2 Nx=1
-xq_f1_11 fol_1    stack    n1       vss      npn13G2 Nx=1
-xq_f1_12 fol_1    stack    n1       vss      npn13G2 Nx=1
-xq_f1_13 fol_1    stack    n1       vss      npn13G2 Nx=1
-xq_f1_14 fol_1    stack    n1       vss      npn13G2 Nx=1
-xq_f1_15 fol_1    stack    n1       vss      npn13G2 Nx=1
-xq_f1_16 fol_1    stack    n1       vss      npn13G2 Nx=1
+xq_f1_1  fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f1_2  fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f1_3  fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f1_4  fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f1_5  fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f1_6  fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f1_7  fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f1_8  fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f1_9  fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f1_10 fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f1_11 fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f1_12 fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f1_13 fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f1_14 fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f1_15 fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f1_16 fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * 5 uA per um, as the vcn replica
 xmn_f1   vdd      vcn      fol_1    vss      sg13_hv_nmos w=8u l=0.5u ng=1
 
 * node n2, 16-unit diode carries u-
-xq_d2_1  n2       n2       vss      vss      npn13G2 Nx=1
-xq_d2_2  n2       n2       vss      vss      npn13G2 Nx=1
-xq_d2_3  n2       n2       vss      vss      npn13G2 Nx=1
-xq_d2_4  n2       n2       vss      vss      npn13G2 Nx=1
-xq_d2_5  n2       n2       vss      vss      npn13G2 Nx=1
-xq_d2_6  n2       n2       vss      vss      npn13G2 Nx=1
-xq_d2_7  n2       n2       vss      vss      npn13G2 Nx=1
-xq_d2_8  n2       n2       vss      vss      npn13G2 Nx=1
-xq_d2_9  n2       n2       vss      vss      npn13G2 Nx=1
-xq_d2_10 n2       n2       vss      vss      npn13G2 Nx=1
-xq_d2_11 n2       n2       vss      vss      npn13G2 Nx=1
-xq_d2_12 n2       n2       vss      vss      npn13G2 Nx=1
-xq_d2_13 n2       n2       vss      vss      npn13G2 Nx=1
-xq_d2_14 n2       n2       vss      vss      npn13G2 Nx=1
-xq_d2_15 n2       n2       vss      vss      npn13G2 Nx=1
-xq_d2_16 n2       n2       vss      vss      npn13G2 Nx=1
+xq_d2_1  n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_2  n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_3  n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_4  n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_5  n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_6  n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_7  n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_8  n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_9  n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_10 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_11 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_12 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_13 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_14 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_15 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_16 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * follower onto n2
-xq_f2_1  fol_2    stack    n2       vss      npn13G2 Nx=1
-xq_f2_2  fol_2    stack    n2       vss      npn13G2 Nx=1
-xq_f2_3  fol_2    stack    n2       vss      npn13G2 Nx=1
-xq_f2_4  fol_2    stack    n2       vss      npn13G2 Nx=1
-xq_f2_5  fol_2    stack    n2       vss      npn13G2 Nx=1
-xq_f2_6  fol_2    stack    n2       vss      npn13G2 Nx=1
-xq_f2_7  fol_2    stack    n2       vss      npn13G2 Nx=1
-xq_f2_8  fol_2    stack    n2       vss      npn13G2 Nx=1
-xq_f2_9  fol_2    stack    n2       vss      npn13G2 Nx=1
-xq_f2_10 fol_2    stack    n2       vss      npn13G2 Nx=1
-xq_f2_11 fol_2    stack    n2       vss      npn13G2 Nx=1
-xq_f2_12 fol_2    stack    n2       vss      npn13G2 Nx=1
-xq_f2_13 fol_2    stack    n2       vss      npn13G2 Nx=1
-xq_f2_14 fol_2    stack    n2       vss      npn13G2 Nx=1
-xq_f2_15 fol_2    stack    n2       vss      npn13G2 Nx=1
-xq_f2_16 fol_2    stack    n2       vss      npn13G2 Nx=1
+xq_f2_1  fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f2_2  fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f2_3  fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f2_4  fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f2_5  fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f2_6  fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f2_7  fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f2_8  fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f2_9  fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f2_10 fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f2_11 fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f2_12 fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f2_13 fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f2_14 fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f2_15 fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_f2_16 fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
 
 xmn_f2   vdd      vcn      fol_2    vss      sg13_hv_nmos w=8u l=0.5u ng=1
 
@@ -215,58 +218,58 @@ xmn_f2   vdd      vcn      fol_2    vss      sg13_hv_nmos w=8u l=0.5u ng=1
 * ----------------------------------------------------------------------------
 
 * copy of u+
-xq_cu1   emit_u   n1       vss      vss      npn13G2 Nx=1
-xq_cu2   emit_u   n1       vss      vss      npn13G2 Nx=1
-xq_cu3   emit_u   n1       vss      vss      npn13G2 Nx=1
-xq_cu4   emit_u   n1       vss      vss      npn13G2 Nx=1
-xq_cu5   emit_u   n1       vss      vss      npn13G2 Nx=1
-xq_cu6   emit_u   n1       vss      vss      npn13G2 Nx=1
-xq_cu7   emit_u   n1       vss      vss      npn13G2 Nx=1
-xq_cu8   emit_u   n1       vss      vss      npn13G2 Nx=1
-xq_cu9   emit_u   n1       vss      vss      npn13G2 Nx=1
-xq_cu10  emit_u   n1       vss      vss      npn13G2 Nx=1
-xq_cu11  emit_u   n1       vss      vss      npn13G2 Nx=1
-xq_cu12  emit_u   n1       vss      vss      npn13G2 Nx=1
-xq_cu13  emit_u   n1       vss      vss      npn13G2 Nx=1
-xq_cu14  emit_u   n1       vss      vss      npn13G2 Nx=1
-xq_cu15  emit_u   n1       vss      vss      npn13G2 Nx=1
-xq_cu16  emit_u   n1       vss      vss      npn13G2 Nx=1
+xq_cu1   emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu2   emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu3   emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu4   emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu5   emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu6   emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu7   emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu8   emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu9   emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu10  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu11  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu12  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu13  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu14  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu15  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu16  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * junction at 2 I0, 32 units
 * Twice I0 halves the share of the K-node base currents in its current,
 * which would otherwise compress u+ - u-.
-xq_du1   jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du2   jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du3   jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du4   jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du5   jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du6   jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du7   jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du8   jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du9   jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du10  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du11  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du12  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du13  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du14  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du15  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du16  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du17  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du18  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du19  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du20  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du21  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du22  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du23  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du24  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du25  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du26  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du27  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du28  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du29  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du30  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du31  jun_u    emit_u   vss      vss      npn13G2 Nx=1
-xq_du32  jun_u    emit_u   vss      vss      npn13G2 Nx=1
+xq_du1   jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du2   jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du3   jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du4   jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du5   jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du6   jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du7   jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du8   jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du9   jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du10  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du11  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du12  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du13  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du14  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du15  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du16  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du17  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du18  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du19  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du20  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du21  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du22  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du23  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du24  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du25  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du26  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du27  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du28  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du29  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du30  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du31  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_du32  jun_u    emit_u   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * 2.5 uA per um, as the vcn1 replica
 xmn_du   kup      vcn1     jun_u    vss      sg13_hv_nmos w=32u l=0.5u ng=4
@@ -282,22 +285,22 @@ xr_zu    kup      comp_u   vss               rppd w=2u l=4.7u
 xc_zu    comp_u   vss                        cap_cmim w=18.2u l=18.2u
 
 * follower closing the loop
-xq_ku1   fol_u    kup      emit_u   vss      npn13G2 Nx=1
-xq_ku2   fol_u    kup      emit_u   vss      npn13G2 Nx=1
-xq_ku3   fol_u    kup      emit_u   vss      npn13G2 Nx=1
-xq_ku4   fol_u    kup      emit_u   vss      npn13G2 Nx=1
-xq_ku5   fol_u    kup      emit_u   vss      npn13G2 Nx=1
-xq_ku6   fol_u    kup      emit_u   vss      npn13G2 Nx=1
-xq_ku7   fol_u    kup      emit_u   vss      npn13G2 Nx=1
-xq_ku8   fol_u    kup      emit_u   vss      npn13G2 Nx=1
-xq_ku9   fol_u    kup      emit_u   vss      npn13G2 Nx=1
-xq_ku10  fol_u    kup      emit_u   vss      npn13G2 Nx=1
-xq_ku11  fol_u    kup      emit_u   vss      npn13G2 Nx=1
-xq_ku12  fol_u    kup      emit_u   vss      npn13G2 Nx=1
-xq_ku13  fol_u    kup      emit_u   vss      npn13G2 Nx=1
-xq_ku14  fol_u    kup      emit_u   vss      npn13G2 Nx=1
-xq_ku15  fol_u    kup      emit_u   vss      npn13G2 Nx=1
-xq_ku16  fol_u    kup      emit_u   vss      npn13G2 Nx=1
+xq_ku1   fol_u    kup      emit_u   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ku2   fol_u    kup      emit_u   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ku3   fol_u    kup      emit_u   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ku4   fol_u    kup      emit_u   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ku5   fol_u    kup      emit_u   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ku6   fol_u    kup      emit_u   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ku7   fol_u    kup      emit_u   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ku8   fol_u    kup      emit_u   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ku9   fol_u    kup      emit_u   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ku10  fol_u    kup      emit_u   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ku11  fol_u    kup      emit_u   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ku12  fol_u    kup      emit_u   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ku13  fol_u    kup      emit_u   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ku14  fol_u    kup      emit_u   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ku15  fol_u    kup      emit_u   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ku16  fol_u    kup      emit_u   vss      npn13G2 Nx=1 selft={hbt_selft}
 
 xmn_ku   vdd      vcn      fol_u    vss      sg13_hv_nmos w=8u l=0.5u ng=1
 
@@ -306,56 +309,56 @@ xmn_ku   vdd      vcn      fol_u    vss      sg13_hv_nmos w=8u l=0.5u ng=1
 * ----------------------------------------------------------------------------
 
 * copy of u-
-xq_cn1   emit_n   n2       vss      vss      npn13G2 Nx=1
-xq_cn2   emit_n   n2       vss      vss      npn13G2 Nx=1
-xq_cn3   emit_n   n2       vss      vss      npn13G2 Nx=1
-xq_cn4   emit_n   n2       vss      vss      npn13G2 Nx=1
-xq_cn5   emit_n   n2       vss      vss      npn13G2 Nx=1
-xq_cn6   emit_n   n2       vss      vss      npn13G2 Nx=1
-xq_cn7   emit_n   n2       vss      vss      npn13G2 Nx=1
-xq_cn8   emit_n   n2       vss      vss      npn13G2 Nx=1
-xq_cn9   emit_n   n2       vss      vss      npn13G2 Nx=1
-xq_cn10  emit_n   n2       vss      vss      npn13G2 Nx=1
-xq_cn11  emit_n   n2       vss      vss      npn13G2 Nx=1
-xq_cn12  emit_n   n2       vss      vss      npn13G2 Nx=1
-xq_cn13  emit_n   n2       vss      vss      npn13G2 Nx=1
-xq_cn14  emit_n   n2       vss      vss      npn13G2 Nx=1
-xq_cn15  emit_n   n2       vss      vss      npn13G2 Nx=1
-xq_cn16  emit_n   n2       vss      vss      npn13G2 Nx=1
+xq_cn1   emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn2   emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn3   emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn4   emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn5   emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn6   emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn7   emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn8   emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn9   emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn10  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn11  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn12  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn13  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn14  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn15  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn16  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * junction at 2 I0, 32 units
-xq_dn1   jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn2   jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn3   jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn4   jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn5   jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn6   jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn7   jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn8   jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn9   jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn10  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn11  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn12  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn13  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn14  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn15  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn16  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn17  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn18  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn19  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn20  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn21  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn22  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn23  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn24  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn25  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn26  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn27  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn28  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn29  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn30  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn31  jun_n    emit_n   vss      vss      npn13G2 Nx=1
-xq_dn32  jun_n    emit_n   vss      vss      npn13G2 Nx=1
+xq_dn1   jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn2   jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn3   jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn4   jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn5   jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn6   jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn7   jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn8   jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn9   jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn10  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn11  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn12  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn13  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn14  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn15  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn16  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn17  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn18  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn19  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn20  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn21  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn22  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn23  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn24  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn25  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn26  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn27  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn28  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn29  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn30  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn31  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_dn32  jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 xmn_dn   kun      vcn1     jun_n    vss      sg13_hv_nmos w=32u l=0.5u ng=4
 xmp_kn   kun      vbp0     vdd      vdd      sg13_hv_pmos w=64u l=2u ng=16
@@ -363,22 +366,22 @@ xr_zn    kun      comp_n   vss               rppd w=2u l=4.7u
 xc_zn    comp_n   vss                        cap_cmim w=18.2u l=18.2u
 
 * follower closing the loop
-xq_kn1   fol_n    kun      emit_n   vss      npn13G2 Nx=1
-xq_kn2   fol_n    kun      emit_n   vss      npn13G2 Nx=1
-xq_kn3   fol_n    kun      emit_n   vss      npn13G2 Nx=1
-xq_kn4   fol_n    kun      emit_n   vss      npn13G2 Nx=1
-xq_kn5   fol_n    kun      emit_n   vss      npn13G2 Nx=1
-xq_kn6   fol_n    kun      emit_n   vss      npn13G2 Nx=1
-xq_kn7   fol_n    kun      emit_n   vss      npn13G2 Nx=1
-xq_kn8   fol_n    kun      emit_n   vss      npn13G2 Nx=1
-xq_kn9   fol_n    kun      emit_n   vss      npn13G2 Nx=1
-xq_kn10  fol_n    kun      emit_n   vss      npn13G2 Nx=1
-xq_kn11  fol_n    kun      emit_n   vss      npn13G2 Nx=1
-xq_kn12  fol_n    kun      emit_n   vss      npn13G2 Nx=1
-xq_kn13  fol_n    kun      emit_n   vss      npn13G2 Nx=1
-xq_kn14  fol_n    kun      emit_n   vss      npn13G2 Nx=1
-xq_kn15  fol_n    kun      emit_n   vss      npn13G2 Nx=1
-xq_kn16  fol_n    kun      emit_n   vss      npn13G2 Nx=1
+xq_kn1   fol_n    kun      emit_n   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_kn2   fol_n    kun      emit_n   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_kn3   fol_n    kun      emit_n   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_kn4   fol_n    kun      emit_n   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_kn5   fol_n    kun      emit_n   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_kn6   fol_n    kun      emit_n   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_kn7   fol_n    kun      emit_n   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_kn8   fol_n    kun      emit_n   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_kn9   fol_n    kun      emit_n   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_kn10  fol_n    kun      emit_n   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_kn11  fol_n    kun      emit_n   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_kn12  fol_n    kun      emit_n   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_kn13  fol_n    kun      emit_n   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_kn14  fol_n    kun      emit_n   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_kn15  fol_n    kun      emit_n   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_kn16  fol_n    kun      emit_n   vss      npn13G2 Nx=1 selft={hbt_selft}
 
 xmn_kn   vdd      vcn      fol_n    vss      sg13_hv_nmos w=8u l=0.5u ng=1
 

@@ -2,6 +2,9 @@
 * gyro_vtoi.spice    degenerated differential V-to-I, class A
 * ----------------------------------------------------------------------------
 
+* Self-heating of every npn13G2 is on unless a testbench sets hbt_selft=0.
+.param hbt_selft=1
+
 .subckt gyro_vtoi vdd vss pd pd_b inp inn ia ib vbpq
 
 * ----------------------------------------------------------------------------
@@ -9,15 +12,15 @@
 * ----------------------------------------------------------------------------
 
 * four units a side, 55 uA each at rest
-xq_a1    col_a    inp      emit_a   vss      npn13G2 Nx=1
-xq_a2    col_a    inp      emit_a   vss      npn13G2 Nx=1
-xq_a3    col_a    inp      emit_a   vss      npn13G2 Nx=1
-xq_a4    col_a    inp      emit_a   vss      npn13G2 Nx=1
+xq_a1    col_a    inp      emit_a   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_a2    col_a    inp      emit_a   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_a3    col_a    inp      emit_a   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_a4    col_a    inp      emit_a   vss      npn13G2 Nx=1 selft={hbt_selft}
 
-xq_b1    col_b    inn      emit_b   vss      npn13G2 Nx=1
-xq_b2    col_b    inn      emit_b   vss      npn13G2 Nx=1
-xq_b3    col_b    inn      emit_b   vss      npn13G2 Nx=1
-xq_b4    col_b    inn      emit_b   vss      npn13G2 Nx=1
+xq_b1    col_b    inn      emit_b   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_b2    col_b    inn      emit_b   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_b3    col_b    inn      emit_b   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_b4    col_b    inn      emit_b   vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * degeneration, set for 400 uA/V at the K nodes
 xr_da    emit_a   emit_m   vss               rppd w=2u l=19.7u
@@ -27,8 +30,14 @@ xr_db    emit_m   emit_b   vss               rppd w=2u l=19.7u
 * Ten flat P units feed each collector, so the pair runs at 220 uA while
 * the outputs and the splitter mirrors carry 120 uA. The third harmonic
 * of the pair falls with the cube of its current.
-xmp_la   col_a    vbpq     vdd      vdd      sg13_hv_pmos w=80u l=2u ng=20
-xmp_lb   col_b    vbpq     vdd      vdd      sg13_hv_pmos w=80u l=2u ng=20
+xmp_la   col_a    bleed_g  vdd      vdd      sg13_hv_pmos w=80u l=2u ng=20
+xmp_lb   col_b    bleed_g  vdd      vdd      sg13_hv_pmos w=80u l=2u ng=20
+
+* bleed gate, one tail unit into two P units
+* The bleed is slaved to the tail, so it cannot lift the collectors to
+* 2.7 V while the tail gate is still charging at wake-up.
+xmn_bs   bleed_g  tail_g   vss      vss      sg13_hv_nmos w=10u l=1u ng=1
+xmp_bs   bleed_g  bleed_g  vdd      vdd      sg13_hv_pmos w=16u l=2u ng=4
 
 * ----------------------------------------------------------------------------
 * Tail currents
@@ -72,7 +81,13 @@ xmn_cb   ib       cas_g    col_b    vss      sg13_hv_nmos w=20u l=0.5u ng=4
 * ----------------------------------------------------------------------------
 
 * small, idle nodes only
+xmp_s0   bleed_g  pd_b     vdd      vdd      sg13_hv_pmos w=1u l=0.45u ng=1
 xmn_s1   tail_g   pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
 xmn_s2   cas_g    pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
+
+* In sleep the collectors are tied to the sensed common mode. Left open they
+* float up on PMOS leakage to 2.7 V and see that VCE as the tail wakes.
+xmn_s3   col_a    pd       cm       vss      sg13_hv_nmos w=1u l=0.45u ng=1
+xmn_s4   col_b    pd       cm       vss      sg13_hv_nmos w=1u l=0.45u ng=1
 
 .ends

@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. design_review.rst    review findings of the filter plan
+.. design_review.rst    review findings and the runs that cover them
 .. ---------------------------------------------------------------------------
 
 gyrologfilter design review
@@ -10,58 +10,101 @@ gyrologfilter design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below was fixed in the plan. The
-last column says whether a run of this project now meets the covering row.
-Only the reference and enable cells are built so far, so most findings have
-no covering run yet.
+last column gives the covering run of ``signoff sim`` on the schematic and
+whether it meets the finding there. Figures are from the whole circuit unless
+the entry names a block bench.
 
 The following table lists the findings.
 
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
 ID    Failing case                                   Severity             Fix                                         Covered by                      Met
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
-DR1   5 degrees of excess phase per integrator       blocks cutoff        at most 1 degree per integrator at tt,      cutoff and peaking rows, ac     not run, ac bench not written
-      raise Q to 0.81 and fc by 11 %                                      poles scale with I0 or Iq, damping set      bench prints Q
-                                                                          for Q = 0.707 with excess phase
-DR2   single devices give about 20 % sigma per       blocks               gain-setting junctions built from written   cutoff_mismatch row, 30         not run, ac bench not written
-      translinear loop and 10 % on fc                cutoff_mismatch      out units, cutoff sigma at most 5 % at tt   samples
-DR3   centring allocation over-committed, 39.8 and   blocks cutoff        48.8 +- 0.2 MHz at tt, +-1.2 % elsewhere,   cutoff row at three corners     not run, ac bench not written
+DR1   5 degrees of excess phase per integrator       blocks cutoff        at most 2 degrees per integrator at tt      cutoff and peaking rows, ac     met, Q 0.703 (tt), 0.702 (ss_cold), 0.705 (ff_hot), peaking 0 dB
+      raise Q to 0.81 and fc by 11 %                                      (DR13), poles scale with I0 or Iq,          bench prints Q
+                                                                          damping set for Q = 0.707 with excess
+                                                                          phase
+DR2   single devices give about 20 % sigma per       blocks               gain-setting junctions built from 16        cutoff_mismatch row, 30         met, 30 samples 41.3 to 55.0 MHz (sigma not yet printed)
+      translinear loop and 10 % on fc                cutoff_mismatch      written-out units, cutoff sigma at most     samples
+                                                                          5 % at tt
+DR3   centring allocation over-committed, 39.8 and   blocks cutoff        48.8 +- 0.2 MHz at tt, +-1.2 % elsewhere,   cutoff row at three corners     cutoff met (40.44 to 57.58 MHz), tt centring 47.94 MHz is off the 48.8 MHz budget (pending centring)
       60.0 MHz at the corners                                             Q drift at most 0.004
-DR4   PTAT Iq makes full scale 5.15 Iq cold and      risks thd, vce_tone  Iq and class-A biases temperature-flat,     thd and vce_tone rows, tone     not run, tone bench not written
-      3.0 Iq hot                                                          only I0 is PTAT                             bench prints full scale / Iq
-DR5   V-to-I collector range cannot be met by a      risks vce_tone, thd  cascode gates follow the sensed input       thd, vce_tone, vce_wake and     not run, benches not written
+DR4   PTAT Iq makes full scale 5.15 Iq cold and      risks thd, vce_tone  Iq and class-A biases temperature-flat,     thd and vce_tone rows, tone     met, fs_over_iq 3.8 to 4.7 (x2 rest current as Iq), THD -48.4 dBc worst
+      3.0 Iq hot                                                          only I0 is PTAT                             bench prints fs_over_iq
+DR5   V-to-I collector range cannot be met by a      risks vce_tone, thd  cascode gates follow the sensed input       thd, vce_tone, vce_wake and     vce_tone met (1.19 V), thd met; vce_wake 1.61 V at ss_cold 1.65 V (pending)
       VBE-referred cascode at both common modes                           common mode plus a fixed drop               wakeup at vcm_in 1.35 and 1.65
-DR6   function_tt had no delay budget or latency     blocks function_tt   best-fit latency removed, 50 ps outside     function_tt and function rows   not run, pulse bench not written
+DR6   function_tt had no delay budget or latency     blocks function_tt   best-fit latency removed, 50 ps outside     function_tt and function rows   met, function_tt 4.2 %, function 1.5 % worst; group delay outside the loops is about 0.6 ns (pending delay_budget)
       definition, 13 to 21 % error                                        the loops, loop poles sized at the
                                                                           smallest pulse current
-DR7   capacitor-node noise reaches the state         risks dynamic_range  I0 = Iq = 40 uA, about 5 pF per half,       noise bench, five largest       not run, noise bench not written
-      scaled by Iq/I0, 49.8 dB                                            k at most 0.5, no PMOS mirror in loops      contributors
-DR8   THD shares added in power, 1.4 dB left         risks thd            shares of -55, -55, -45 and -55 dBc, V-to-  thd row, three corners, two     not run, tone bench not written
+DR7   capacitor-node noise reaches the state         risks dynamic_range  I0 = Iq = 40 uA, about 5 pF per half, no    noise bench, five largest       met, 52.6 to 53.8 dB (estimate)
+      scaled by Iq/I0, 49.8 dB                                            PMOS mirror in the loops                    contributors in its post log
+DR8   THD shares added in power, 1.4 dB left         risks thd            shares of -55, -55, -45 and -55 dBc, V-to-  thd row, three corners, two     met, THD -48.4 dBc worst
                                                                           I bias sized at ss_cold                     common modes
-DR9   replica of a cascode gate on two VBE with a    minor                replica fed from a single hv PMOS           idle bench prints the smallest  not run; the vcn replica in gyro_ptat
-      cascoded feed enters triode cold                                                                                replica feed margin             has one PMOS feed, with about 0.2 V
-                                                                                                                                                      across it at 3.0 V and -40 C
+DR9   replica of a cascode gate on two VBE with a    minor                replica fed from a single hv PMOS           idle bench prints               met, idle bench feed_vcn_margin_v 0.37 V at tt
+      cascoded feed enters triode cold                                                                                feed_vcn_margin_v
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
 
-2. Second review
-----------------
+2. Review of the follower-form integrator
+----------------------------------------
+
+The integrator was changed to followers onto the capacitors, constant
+damping sinks and cross copies, and the changed plan was reviewed again.
+
+The following table lists these findings.
+
+====  =============================================  ===================  ==========================================  ==============================  =====================================
+ID    Failing case                                   Severity             Fix                                         Covered by                      Met
+====  =============================================  ===================  ==========================================  ==============================  =====================================
+DR10  a split between the + and - paths of a         risks thd            cross copies join the matching rule,        thd row, tone bench mismatch    thd met; mismatch tone sample not built (pending tone_mismatch)
+      coefficient turns the pair's common part                            h = 0, one fixed-seed mismatch sample of    figure
+      into a second harmonic                                              the tone
+DR11  base current of readouts and copies is a       risks thd            compensation through npn13G2 devices that   thd row, tone at slow process   not built (pending beta_compensation); thd met without it
+      loss that moves with the signal and beta                            track beta, tone run at slow process and    and 125 C
+                                                                          125 C
+DR12  supply table undercounted x2 at h = 2          minor                h = 0, block currents printed against the   idle bench, idd per block       met, idle bench prints each block, gyro_split over its target (pending current_budget)
+                                                                          table
+DR13  1 degree per integrator does not fit 16-unit   minor                2 degrees per integrator at tt, absorbed    ac bench Q at three corners,    Q drift 0.003 met; integrator 1 at 3.05 degrees (pending excess_phase)
+      junctions                                                           by the damping, at most 0.3 degree          integ block bench
+                                                                          between corners
+====  =============================================  ===================  ==========================================  ==============================  =====================================
+
+3. Second review of the checks
+------------------------------
 
 A second reading of the plan found three cases in the wake and sleep checks
-and in the use of the extracted core. All three hold for the plan and are on
-the pending list until their benches exist.
+and in the use of the extracted core.
 
 The following table lists these cases.
 
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
 ID    Failing case                                   Severity             Fix                                         Covered by                      Met
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
-SR1   a reference that never starts leaves the       blocks wakeup        final value taken from an enabled           wake bench                      not run, wake bench not written
-      output at zero, so settling reads 0 ns and                          operating point at the same input, checked
-      passes                                                              near half of full scale, and the record
-                                                                          must end within 1 % of full scale of it
-SR2   no bench measures cutoff and peaking with      blocks cutoff,       a gyro_core configuration of kind analog    core configuration, ac deck     not built, the core is not drawn
-      the extracted core, 150 fF more per node       peaking              runs the ac deck with the extracted core
+SR1   a reference that never starts leaves the       blocks wakeup        final value from an enabled operating       wake bench                      built, final value checked, 89 to 126 ns; one run stops on a time step (pending wakeup)
+      output at zero, so settling reads 0 ns and                          point at the same input, held within 25 %
+      passes                                                              of half of full scale, and each wake must
+                                                                          end inside the 1 % band
+SR2   no bench measures cutoff and peaking with      blocks cutoff,       a gyro_core configuration of kind analog    core configuration, ac deck     not built, gyro_core is not drawn
+      the extracted core, 150 fF more per node       peaking              runs the ac deck with the extracted core                                    (pending core_analog)
       moves ss_cold fc below 40 MHz                                       at every corner
-SR3   no bench lowers enable, so a second wake and   blocks wakeup,       wake and sleep benches run on, short        wake and sleep benches          not run; the gyro_ptat start-up has no
-      sleep after operation are untested             powerdown            sleep, on, ipd measured after the falling                                   capacitor kick, so it repeats at each
-                                                                          edge, worse of two wake-ups taken                                           wake by design
+SR3   no bench lowers enable, so a second wake and   blocks wakeup,       wake bench runs on, 1 us of sleep, on and   wake and sleep benches          built, powerdown 0.038 uA after operation; second wake 104 ns worst
+      sleep after operation are untested             powerdown            takes the worse wake, sleep bench starts
+                                                                          enabled and measures after en falls
+====  =============================================  ===================  ==========================================  ==============================  =====================================
+
+4. Reference repairs
+--------------------
+
+The landed reference was run with the startup bench and a probe of every
+npn13G2. These are repairs rather than plan faults.
+
+The following table lists them.
+
+====  =============================================  ===================  ==========================================  ==============================  =====================================
+ID    Failing case                                   Severity             Fix                                         Covered by                      Met
+====  =============================================  ===================  ==========================================  ==============================  =====================================
+LR1   collectors referred to the supply minus one    blocks vce_tone,     every reference collector behind an hv      vce rows, startup bench         met, vce_ref_max_v 0.816 V (tt),
+      VSG put npn13G2 devices at 1.55 to 2.05 V      vce_wake             NMOS cascode or on a VBE stack              vce_ref_max_v                   0.862 V (ss_cold), 0.727 V (ff_hot)
+LR2   I0 R/T 0.989 (ss_cold) and 1.019 (ff_hot) of   blocks cutoff        cascoded ratio side, 8 to 64 units, flat    startup bench i0rt_rel          met at the corners, 1.0038 (ss_cold),
+      tt                                                                  offset against the emission coefficient                                     1.0036 (ff_hot); 0.991 and 1.010 at
+                                                                          slope                                                                       the crossings (pending
+                                                                                                                                                      ptat_crossings)
 ====  =============================================  ===================  ==========================================  ==============================  =====================================

@@ -1,0 +1,307 @@
+# ----------------------------------------------------------------------------
+# loops.py    loop gain of every feedback loop by double injection
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+import measure
+from measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ----------------------------------------------------------------------------
+# Loops
+# ----------------------------------------------------------------------------
+
+
+class Loop(NamedTuple):
+    name: str
+    cell: str           # subcircuit that holds the loop
+    instance: str       # its instance in the top level, or in the fixture
+    devices: str        # regular expression of the devices cut from the net
+    terminal: int       # terminal of those devices that is cut
+    net: str            # net they are cut from
+    fixture: str = ""   # testbench lines for a loop taken out of the macro
+
+
+def units(prefix, count, nodes):
+    return "\n".join(f"{prefix}{k} {nodes} npn13G2 Nx=1"
+                      for k in range(1, count + 1))
+
+
+def chain_fixture(state_current):
+    """A chain on its own, its E node sunk by a 16-unit copy at state_current.
+
+    Its K node drives a 16-unit follower onto a node held one VBE up, with
+    the collector held near 1.5 V as a cascode would. In the macro the same
+    cut also closes the filter's own loop through the other integrator,
+    which hides the local loop's margin.
+    """
+    return "\n".join([
+        "xenable vdd 0 vdd pd pd_b gyro_enable",
+        "xreference vdd 0 pd pd_b vbp0 vbpq vbn0 vbnq vcn vcn1 gyro_ptat",
+        "xchain vdd 0 pd pd_b kp kn ep en vbp0 vcn vcn1 gyro_integ",
+        f"ibias vdd state {state_current}",
+        units("xq_state", 16, "state state 0 0"),
+        units("xq_copyp", 16, "ep state 0 0"),
+        units("xq_copyn", 16, "en state 0 0"),
+        "ehold held 0 state 0 1",
+        "vcollector collector 0 1.5",
+        units("xq_followp", 16, "collector kp held 0"),
+        units("xq_follown", 16, "collector kn held 0"),
+        ""])
+
+
+# One of each kind stands for its copies. The cut opens the listed
+# terminals from the net, so those terminals are the loop's load side.
+# The chain is also run at 10 uA, the smallest state current of a
+# full-scale tone, where its follower's emitter pole is lowest.
+LOOPS = [
+    Loop("chain", "gyro_integ", "xchain", r"xq_kp\d+", 1, "k_p",
+         chain_fixture("40u")),
+    Loop("chain_low", "gyro_integ", "xchain", r"xq_kp\d+", 1, "k_p",
+         chain_fixture("10u")),
+    Loop("split", "gyro_split", "xsplit", r"xq_ku\d+", 1, "kup"),
+]
+
+SWEEP = "dec 20 1k 200g"
+
+# ----------------------------------------------------------------------------
+# Netlist surgery
+# ----------------------------------------------------------------------------
+
+
+def subckt_span(lines, name):
+    """Indices of the .subckt line and its .ends line."""
+    start = None
+    for k, line in enumerate(lines):
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == name:
+            start = k
+        elif fields[0] == ".ends" and start is not None:
+            return start, k
+    raise MeasureError(f"no subcircuit {name}")
+
+
+def cut_copy(text, loop, suffix="_loop"):
+    """A copy of loop.cell, named with suffix, with probe sources at the cut.
+
+    The probe sources are vprobe (AC voltage {probe_v}, + on the load side)
+    and iprobe (AC current {probe_i} into the load side).
+    """
+    lines = text.splitlines()
+    start, end = subckt_span(lines, loop.cell)
+    body = lines[start:end + 1]
+    pattern = re.compile(loop.devices + r"$", re.IGNORECASE)
+    load = f"{loop.net}{suffix}"
+    cut = 0
+    copy = []
+    for k, line in enumerate(body):
+        fields = line.split()
+        if k == 0:
+            fields[1] = loop.cell + suffix
+        elif fields and pattern.match(fields[0]):
+            if fields[1 + loop.terminal].lower() != loop.net:
+                raise MeasureError(f"{fields[0]} terminal {loop.terminal} is "
+                                   f"on {fields[1 + loop.terminal]}, not "
+                                   f"{loop.net}")
+            fields[1 + loop.terminal] = load
+            cut += 1
+        copy.append(" ".join(fields))
+    if cut == 0:
+        raise MeasureError(f"no device of {loop.cell} matches {loop.devices}")
+    copy[-1:-1] = [f"vprobe {load} {loop.net} dc 0 ac {{probe_v}}",
+                   f"iprobe 0 {load} dc 0 ac {{probe_i}}"]
+    return "\n".join(copy) + "\n", cut
+
+
+def retarget(top_text, instance, cell, suffix="_loop"):
+    """The top level with one instance moved to the cut copy of its cell."""
+    lines = top_text.splitlines()
+    found = False
+    for k, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0].lower() == instance:
+            # the model name may sit on a continuation line
+            j = k
+            while True:
+                words = lines[j].split()
+                if words and words[-1].lower() == cell:
+                    words[-1] = cell + suffix
+                    lines[j] = " ".join(words)
+                    found = True
+                    break
+                j += 1
+                if j >= len(lines) or not lines[j].lstrip().startswith("+"):
+                    break
+    if not found:
+        raise MeasureError(f"no instance {instance} of {cell} in the top level")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def return_ratio(v_voltage, i_voltage, v_current):
+    """Loop gain from the two injections at one cut.
+
+    v_voltage and i_voltage are the load-side voltage and the current from
+    the driver side into the load side with a unit voltage in series;
+    v_current is the load-side voltage with a unit current injected there.
+    A unilateral driver is assumed: T = V1 / (V1^2 + I1 V2) - 1.
+    """
+    return v_voltage / (v_voltage ** 2 + i_voltage * v_current) - 1
+
+
+def phase_margin(freq, gain):
+    """Phase margin in degrees at the first fall of |T| through 1.
+
+    Returns (margin, crossing_hz). The phase is unwrapped from the lowest
+    frequency, where T of a negative-feedback loop is near 0 degrees.
+    """
+    freq = measure._frequency_axis(freq)
+    gain = measure._matched(freq, gain, "gain", complex_ok=True)
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at the lowest "
+                           f"frequency, no crossing to judge")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * np.round(phase[0] / 360)
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"phase {phase[0]:.1f} deg at the lowest frequency, "
+                           f"the loop is not negative feedback")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain stays above 1 in the sweep")
+    k = below[0]
+    log_m = np.log(magnitude[k - 1:k + 1])
+    share = -log_m[0] / (log_m[1] - log_m[0])
+    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    log_f = np.log(freq[k - 1:k + 1])
+    crossing = float(np.exp(log_f[0] + share * (log_f[1] - log_f[0])))
+    return float(180 + crossing_phase), crossing
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def deck(header, cells, top, loop, probe_v, probe_i, record):
+    if loop.fixture:
+        circuit = [loop.fixture.replace(f" {loop.cell}\n", f" {loop.cell}_loop\n"),
+                   "vsupply vdd 0 {vdd}"]
+        path = loop.instance
+    else:
+        circuit = [top, (ROOT / "benches" / "harness.inc").read_text(),
+                   "venable en_drive 0 {vdd}", "vdrive drive 0 dc 0"]
+        path = f"xdut.{loop.instance}"
+    node = f"{path}.{loop.net}_loop"
+    source = f"v.{path}.vprobe"
+    return "\n".join([
+        f"gyrologfilter loop {loop.name}",
+        f".include {header}",
+        f".param vcm_in=1.5 probe_v={probe_v} probe_i={probe_i}",
+        # self-heating off for the operating point, as in harness.inc
+        ".param hbt_selft=0",
+        cells, *circuit,
+        ".option method=gear reltol=1e-4",
+        ".control",
+        "set num_threads=1",
+        f"save v({node}) i({source})",
+        "op",
+        f"ac {SWEEP}",
+        f"wrdata {record} v({node}) i({source})",
+        ".endc",
+        ".end", ""])
+
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def spiceinit(folder):
+    """The kit's compiled models, which ngspice loads from .spiceinit."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise MeasureError("PDK_ROOT is not set")
+    models = Path(kit) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in OSDI:
+        if not (models / name).is_file():
+            raise MeasureError(f"{models / name} is missing")
+        lines.append(f"osdi {models / name}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def simulate(text, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True, timeout=1800)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed on {name}, see {name}.log")
+
+
+def measure_loop(loop, header, cells_text, top_text, folder):
+    cut, count = cut_copy(cells_text, loop)
+    top = "" if loop.fixture else retarget(top_text, loop.instance, loop.cell)
+    records = {}
+    for run, (probe_v, probe_i) in (("voltage", (1, 0)), ("current", (0, 1))):
+        name = f"{loop.name}_{run}"
+        record = f"{name}.txt"
+        simulate(deck(header, cells_text + cut, top, loop, probe_v, probe_i,
+                      record), folder, name)
+        records[run] = measure.read_wrdata(folder / record)
+    data_v, data_i = records["voltage"], records["current"]
+    if data_v.shape != (data_v.shape[0], 6) or data_i.shape != data_v.shape:
+        raise MeasureError(f"{loop.name}: records are not complex pairs")
+    freq = data_v[:, 0]
+    if not np.array_equal(freq, data_i[:, 0]):
+        raise MeasureError(f"{loop.name}: sweeps differ")
+    v1 = data_v[:, 1] + 1j * data_v[:, 2]
+    # ngspice's source current flows in at its + node, the load side
+    i1 = -(data_v[:, 4] + 1j * data_v[:, 5])
+    v2 = data_i[:, 1] + 1j * data_i[:, 2]
+    return phase_margin(freq, return_ratio(v1, i1, v2)), count
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and folder):
+        print("loops.py runs under signoff, which sets SIGNOFF_HEADER, "
+              "SIGNOFF_NETLIST and SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    cells_text = Path(netlist).read_text()
+    top_text = (ROOT / "cells" / "gyrologfilter.spice").read_text()
+    margins = {}
+    try:
+        spiceinit(Path(folder))
+        for loop in LOOPS:
+            (margin, crossing), count = measure_loop(loop, header, cells_text,
+                                                     top_text, Path(folder))
+            margins[loop.name] = margin
+            print(f"loop {loop.name}: {count} terminals cut, crossing "
+                  f"{crossing / 1e9:.3g} GHz", file=sys.stderr)
+    except MeasureError as error:
+        print(f"loops: {error}", file=sys.stderr)
+        return 1
+    for name, margin in margins.items():
+        print(f"pm_{name}_deg = {margin:.4g}")
+    print(f"pm_min_deg = {min(margins.values()):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

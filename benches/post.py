@@ -1,0 +1,293 @@
+# ----------------------------------------------------------------------------
+# post.py    figures of the whole-filter benches
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import netlist
+from measure import MeasureError
+
+# ----------------------------------------------------------------------------
+# Interface of the macro
+# ----------------------------------------------------------------------------
+
+FULL_SCALE_V    = 0.4           # peak differential input
+GAIN_NOMINAL    = 200 / 2.5e3   # 200 ohm load over 2.5 kohm V-to-I
+LOAD_OHM        = 200
+LOAD_RETURN_V   = 1.2
+TONE_HZ         = 5e6
+TONE_SETTLE_S   = 200e-9
+TONE_PERIODS    = 2
+FC_IDEAL_HZ     = 50e6
+PULSE_ADVANCE_S = 2e-9          # reference moved earlier, so latency is inside
+PULSE_SEARCH_S  = 4e-9
+WAKE_TOL        = 0.01          # of full scale
+WAKE_FINAL_TOL  = 0.25          # final value against half of full scale
+BOLTZMANN_Q     = 8.617333e-5   # V/K
+NF              = 1.018         # emission coefficient of npn13G2 at 27 C
+NF_TC           = 1.5e-4        # its temperature coefficient, 1/K
+
+
+def thermal_voltage(celsius):
+    """n VT of npn13G2, the slope of VBE against ln(Ic)."""
+    celsius = float(celsius)
+    return NF * (1 + NF_TC * (celsius - 27)) * BOLTZMANN_Q * (celsius + 273.15)
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+def pairs(data, count):
+    """Split a wrdata record of count (scale, value) pairs into scale, values."""
+    if data.shape[1] != 2 * count:
+        raise MeasureError(f"{data.shape[1]} columns, {2 * count} expected")
+    scale = data[:, 0]
+    for k in range(1, count):
+        if not np.array_equal(data[:, 2 * k], scale):
+            raise MeasureError("columns do not share one scale")
+    return scale, [data[:, 2 * k + 1] for k in range(count)]
+
+
+def complex_response(data):
+    freq, (real, imag) = pairs(data, 2)
+    return freq, real + 1j * imag
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def ac_figures(freq, response):
+    fit = measure.fit_lowpass2(freq, response)
+    return {"f3db_mhz": measure.f3db(freq, response) / 1e6,
+            "peaking_db": measure.peaking_db(freq, response),
+            "q": fit.q,
+            "f0_mhz": fit.f0_hz / 1e6,
+            "gain_dc": float(response[0].real)}
+
+
+def product_range(time, positive, negative, rest_sum, celsius, start):
+    """Largest and smallest x+ x- over its rest value, from the two node voltages."""
+    after = time >= start
+    if not np.any(after):
+        raise MeasureError("record ends before the tone settles")
+    exponent = (positive[after] + negative[after] - rest_sum) / thermal_voltage(celsius)
+    product = np.exp(exponent)
+    return float(product.max()), float(product.min())
+
+
+def full_scale_over_iq(output, rest_current):
+    """Peak differential output current over the rest current of one half."""
+    if rest_current <= 0:
+        raise MeasureError("no rest current in the state")
+    return float(np.abs(output).max() / LOAD_OHM / rest_current)
+
+
+def pulse_error(time, drive, output, reference):
+    """Peak error of output against reference(drive), latency removed.
+
+    reference is a function of (time, drive). It is moved PULSE_ADVANCE_S
+    earlier, so that a latency of either sign lies inside the search.
+    Returns (error_pct, latency_s).
+    """
+    output = output - output[0]
+    expected = reference(time, drive)
+    kept = time <= time[-1] - PULSE_ADVANCE_S
+    advanced = np.interp(time[kept] + PULSE_ADVANCE_S, time, expected)
+    error, delay = measure.pulse_error_pct(time[kept], output[kept], advanced,
+                                           PULSE_SEARCH_S)
+    return error, delay - PULSE_ADVANCE_S
+
+
+def rising_edges(time, level, threshold):
+    above = level > threshold
+    crossings = np.nonzero(~above[:-1] & above[1:])[0]
+    return [float(time[i + 1]) for i in crossings]
+
+
+def falling_edges(time, level, threshold):
+    above = level > threshold
+    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
+    return [float(time[i + 1]) for i in crossings]
+
+
+def wake_settling(time, output, enable, supply, final, wakes=2):
+    """Settling time after each rising edge of enable, to 1% of full scale.
+
+    Each wake is judged up to the next falling edge of enable or the end of
+    the record, and must end inside the band.
+    """
+    threshold = 0.5 * supply
+    rises = rising_edges(time, enable, threshold)
+    falls = falling_edges(time, enable, threshold)
+    if len(rises) != wakes:
+        raise MeasureError(f"{len(rises)} enable edges, {wakes} expected")
+    tolerance = WAKE_TOL * FULL_SCALE_V * GAIN_NOMINAL
+    times = []
+    for rise in rises:
+        ends = [fall for fall in falls if fall > rise]
+        inside = time >= rise
+        if ends:
+            inside &= time < ends[0]
+        times.append(measure.settle_time(time[inside], output[inside], rise,
+                                         final, tolerance))
+    return times
+
+
+def check_final(final, level=0.5):
+    expected = level * FULL_SCALE_V * GAIN_NOMINAL
+    if abs(final / expected - 1) > WAKE_FINAL_TOL:
+        raise MeasureError(f"enabled output {final * 1e3:.3f} mV, expected "
+                           f"{expected * 1e3:.3f} mV within "
+                           f"{100 * WAKE_FINAL_TOL:.0f}%")
+
+
+def vce_figures(folder):
+    ranges = netlist.read_vce(folder / "vce.txt",
+                              expected=len(netlist.macro_hbts()))
+    highest, device = measure.worst({name: hi for name, (hi, lo) in ranges.items()})
+    lowest = min(lo for hi, lo in ranges.values())
+    return {"vce_max_v": highest, "vce_min_v": lowest}, device
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def ac(folder):
+    freq, response = complex_response(measure.read_wrdata(folder / "ac.txt"))
+    return ac_figures(freq, response)
+
+
+def tone(folder):
+    celsius = os.environ.get("SIGNOFF_TEMP")
+    if celsius is None:
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    rest = measure.read_wrdata(folder / "rest.txt")
+    _, rest_values = pairs(rest, 7)
+    rest_values = [float(v[0]) for v in rest_values]
+    time, (drive, outp, outn, c1p, c1n, c2p, c2n) = pairs(
+        measure.read_wrdata(folder / "tone.txt"), 7)
+    output = outp - outn
+    start = TONE_SETTLE_S
+    kept = time >= start
+    figures = {"thd_dbc": measure.thd_dbc(time[kept], output[kept], TONE_HZ,
+                                          periods=TONE_PERIODS),
+               "fs_over_iq": full_scale_over_iq(output[kept], rest_values[6]),
+               "x2_rest_ua": rest_values[6] * 1e6}
+    for name, positive, negative, rest_sum in (
+            ("x1", c1p, c1n, rest_values[2] + rest_values[3]),
+            ("x2", c2p, c2n, rest_values[4] + rest_values[5])):
+        high, low = product_range(time, positive, negative, rest_sum, celsius,
+                                  start)
+        figures[f"product_{name}_max"] = high
+        figures[f"product_{name}_min"] = low
+    vce, device = vce_figures(folder)
+    figures.update(vce)
+    print(f"largest VCE in {device}", file=sys.stderr)
+    return figures
+
+
+def pulse(folder):
+    freq, response = complex_response(measure.read_wrdata(folder / "ac.txt"))
+    time, (drive, output) = pairs(measure.read_wrdata(folder / "pulse.txt"), 2)
+    gain = float(response[0].real)
+
+    def ideal(t, u):
+        return measure.butterworth2_response(t, u, FC_IDEAL_HZ, gain)
+
+    def linear(t, u):
+        return measure.linear_response_from_ac(t, u, freq, response)
+
+    error, latency = pulse_error(time, drive, output, ideal)
+    fit_error, fit_latency = pulse_error(time, drive, output, linear)
+    return {"error_pct": error, "latency_ns": latency * 1e9,
+            "fit_error_pct": fit_error, "fit_latency_ns": fit_latency * 1e9}
+
+
+def wake(folder):
+    supply = os.environ.get("SIGNOFF_VDD")
+    if supply is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    _, (outp, outn) = pairs(measure.read_wrdata(folder / "final.txt"), 2)
+    final = float(outp[0] - outn[0])
+    check_final(final)
+    time, (output, enable) = pairs(measure.read_wrdata(folder / "wake.txt"), 2)
+    first, second = wake_settling(time, output, enable, float(supply), final)
+    figures = {"settle_ns": max(first, second) * 1e9,
+               "settle_first_ns": first * 1e9,
+               "settle_second_ns": second * 1e9,
+               "final_mv": final * 1e3}
+    vce, device = vce_figures(folder)
+    figures.update(vce)
+    print(f"largest VCE in {device}", file=sys.stderr)
+    return figures
+
+
+def contributors(text, count=5):
+    """Largest per-device entries of an ngspice noise2 listing, largest first.
+
+    An entry whose name extends another entry's name by a suffix is one part
+    of that device and is left out.
+    """
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.startswith("onoise_total_"):
+            continue
+        if " = " not in line:
+            raise MeasureError(f"line {number}: not 'name = value'")
+        name, value = line.rsplit(" = ", 1)
+        try:
+            values[name[len("onoise_total_"):].strip()] = float(value)
+        except ValueError as error:
+            raise MeasureError(f"line {number}: not a number") from error
+    if not values:
+        raise MeasureError("no per-device noise")
+    devices = [name for name in values
+               if not any(name[:k] in values
+                          for k, letter in enumerate(name) if letter == "_")]
+    ranked = sorted(devices, key=lambda name: -values[name])
+    return [(name, values[name]) for name in ranked[:count]]
+
+
+def noise(folder):
+    path = folder / "contributors.txt"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+    for rank, (name, value) in enumerate(contributors(text), start=1):
+        print(f"noise contributor {rank}: {name} {value:.4g}", file=sys.stderr)
+    return {}
+
+
+BENCHES = {"ac": ac, "tone": tone, "pulse": pulse, "wake": wake,
+           "noise": noise}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder is None:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](Path(folder))
+    except MeasureError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

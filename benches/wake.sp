@@ -1,0 +1,33 @@
+gyrologfilter wake-up from sleep
+* ----------------------------------------------------------------------------
+* wake.sp    two wake-ups around a short sleep, half-scale input
+* ----------------------------------------------------------------------------
+
+.param vcm_in=1.5
+.param wake1=100n sleep=700n wake2=1700n
+.include $ROOT/benches/harness.inc
+.include $ROOT/cells/gyrologfilter.spice
+.include $ROOT/benches/npn_nodes.inc
+
+* en rises and falls with 1 ns edges. venable_op holds en high for the
+* enabled operating point that gives the final value, then drops out.
+venable  en_step  0        pwl(0 0 {wake1} 0 {wake1 + 1n} {vdd} {sleep} {vdd}
++                              {sleep + 1n} 0 {wake2} 0 {wake2 + 1n} {vdd})
+venable_op en_drive en_step  dc {vdd}
+vdrive   drive    0        dc 0.2
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(en)
+op
+wrdata final.txt v(outp) v(outn)
+alter venable_op dc = 0
+tran 0.1n 2300n 0 0.5n
+let output = v(outp) - v(outn)
+wrdata wake.txt output v(en)
+source $ROOT/benches/npn_vce.ctl
+.endc
+
+.end

@@ -1,0 +1,34 @@
+.. ---------------------------------------------------------------------------
+.. op_selfheating.rst    operating point lost to HBT thermal nodes
+.. ---------------------------------------------------------------------------
+
+Operating point did not converge at ss_cold
+===========================================
+
+After the reference was cascoded, ngspice found no DC operating point for
+the reference alone at any corner, and none for the whole filter at
+ss_cold. Gmin stepping, source stepping and the transient operating point
+all failed, so the ac, pulse, tone and noise benches could not run there.
+A supply ramp in a transient still started the reference.
+
+1. Cause
+--------
+
+A supply sweep of the reference from 0 V failed between 0.014 and 0.05 V,
+where nothing conducts beyond leakage. With the thermal node of every
+npn13G2 removed (selft=0) the same cell solved at tt, ss_cold and ff_hot,
+and at 3.0 and 3.6 V. Removing it from any one group of devices did not
+help. The fault is numerical, in the self-heating network of the kit's
+npn13G2 at near-zero current and -40 C, and not a second operating point of
+the circuit.
+
+2. Fix
+------
+
+Every npn13G2 instance takes selft={hbt_selft}, and each cell defines
+hbt_selft=1, so the product keeps the kit's self-heating. The
+whole-filter harness and the loop and idle decks set hbt_selft=0 and say
+why. No unit carries more than about 40 uW, which heats it by about 0.5 K at
+the kit's thermal resistance of about 11 kK/W. With this, the ac bench at
+ss_cold solves in 23 s where it had failed after 15 minutes. The block
+benches and the startup bench keep self-heating on.

@@ -1,20 +1,22 @@
 <!-- ------------------------------------------------------------------------
-     README.md    gyrologfilter overview, status and commands
+     README.md    gyrologfilter datasheet, results and commands
      ------------------------------------------------------------------------ -->
 
 # gyrologfilter
 
-gyrologfilter is a class-AB log-domain second-order Butterworth low-pass filter
-with a 50 MHz cutoff on IHP SG13G2. It sits in an automotive lidar receiver
-between the transimpedance stage and the ADC driver, runs from 3.0 to 3.6 V
-over -40 to 125 C, and sleeps between lidar frames. Each state is a pair of
-npn13G2 collector currents held to x+ x- = Iq^2, so a tone of four times the
-quiescent current passes without either half cutting off.
+gyrologfilter is a class-AB log-domain second-order Butterworth low-pass
+filter with a 50 MHz cutoff on IHP SG13G2. It sits in an automotive lidar
+receiver between the transimpedance stage and the ADC driver, runs from 3.0
+to 3.6 V over -40 to 125 C, and sleeps between lidar frames. Each state is a
+pair of npn13G2 collector currents held near x+ x- = Iq^2 by cross copies, so
+a tone of four times the quiescent current passes without either half
+cutting off. The integrators drive their capacitors through followers whose
+currents are I0 a/x, and only npn13G2 devices carry signal inside the loops.
 
 ## 1. Block diagram
 
-The macro is built from the blocks below. Only the enable driver and the
-reference are built so far. The others are on the pending list.
+The macro is built from the leaf blocks below, each one hand-written SPICE
+subcircuit in cells/. The top level gyrologfilter only connects them.
 
 ```
  en ──► gyro_enable ──► pd, pd_b ──► every block
@@ -22,45 +24,91 @@ reference are built so far. The others are on the pending list.
         gyro_ptat ──► I0 (PTAT), Iq (flat), cascode gate lines
                          │
  inp ─┐                  ▼
-      ├─► gyro_vtoi ─► gyro_split ─► gyro_integ x1 ─► gyro_integ x2 ─► gyro_out ─► outp
- inn ─┘   (V to I)     (u+ u- = Iq^2)  (gyro_core: npn13G2 arrays, cap_cmim)          outn
+      ├─► gyro_vtoi ─► gyro_split ─► gyro_integ x2 + gyro_core ─► gyro_out ─► outp
+ inn ─┘   (V to I)     (u+ u- = Iq^2,  (chains, followers, cross     (x2+ - x2-)  outn
+                        K nodes)        copies, cap_cmim)
 ```
 
-| Block | State |
+The following table gives the blocks and their state.
+
+| Block | Function | State |
+|---|---|---|
+| gyro_enable | hv inverter chain, pd and pd_b from en | schematic |
+| gyro_ptat | PTAT I0 and flat Iq on rppd, start-up, cascode gate lines | schematic, startup bench |
+| gyro_vtoi | degenerated npn pair, 2.5 kohm differential, cascodes on the sensed common mode | schematic, split bench |
+| gyro_split | geometric-mean splitter and the K-node chains of u+ and u- | schematic, split bench |
+| gyro_integ | one chain pair (Qd, Qk and their cascodes), used for x1 and x2 | schematic, integ bench |
+| gyro_core | capacitors, copies, followers, cross copies and damping sinks of both integrators | schematic, integ bench, not drawn |
+| gyro_out | 16-unit copies of x2+ and x2- into the load through npn cascodes | schematic, out bench |
+
+## 2. Interface
+
+The top level is `.subckt gyrologfilter vdd vss en inp inn outp outn`. Every
+testbench drives and loads it as the table states.
+
+| Pin | Condition |
 |---|---|
-| gyro_enable | built, schematic |
-| gyro_ptat | built, schematic, start-up bench |
-| gyro_vtoi, gyro_split, gyro_integ, gyro_core, gyro_out, gyrologfilter | not built |
+| inp, inn | 50 ohm per side from the transimpedance stage, common mode vcm_in 1.5 V (1.35 and 1.65 V in the tone and wake rows) |
+| full scale | 0.4 V peak differential, 160 uA peak differential current (4 Iq) |
+| outp, outn | 200 ohm per side to 1.2 V with 0.5 pF per side, v(outp) - v(outn) = 200 ohm (x2+ - x2-) |
+| en | high enables, 1 ns edge through 100 ohm |
+| vdd | 3.0 to 3.6 V through 1 ohm |
 
-## 2. Results
+## 3. Results
 
-The table below holds every figure measured so far. Each comes from
-`signoff run signoff/gyrologfilter.toml` on the schematic, at the three
-corners of the specification. Every other row of the specification is not
-measured yet and stands in signoff/pending.
+Every figure below comes from one `signoff run signoff/gyrologfilter.toml`
+on the schematic with estimated wire loads, at the three corners of the
+specification (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ff_hot 3.6 V 125 C), and
+at vcm_in of 1.35 and 1.65 V where the row asks for it. Benches of the whole
+filter run with npn13G2 self-heating off, for the reason given in
+doc/failures/op_selfheating.rst. No layout is drawn, so no figure comes from
+an extracted layout, and the model row has no model yet.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
+The following table gives each row of the specification with its worst
+value and the spread over the runs.
+
+| Row | Limit | Worst | Where | Spread | State |
 |---|---|---|---|---|---|
-| startup, 10 ns ramp (reference current) | at least 5 uA | 10.13 uA | 7.15 uA | 14.92 uA | schematic, startup bench |
-| startup, 100 us ramp (reference current) | at least 5 uA | 10.13 uA | 7.15 uA | 14.92 uA | schematic, startup bench |
+| cutoff (MHz) | 40 to 60 | 40.44 | ss_cold | 40.44 to 57.58 (tt 47.94) | met |
+| cutoff_mismatch, 30 samples at tt (MHz) | 40 to 60 | 41.35 | sample 21 | 41.35 to 55.04 | met |
+| peaking (dB) | at most 1 | 0.00001 | ff_hot | 0 to 0.00001 | met |
+| thd, 5 MHz full scale (dBc) | at most -35 | -48.44 | ss_cold, 1.65 V | -53.14 to -48.44 | met |
+| function_tt, pulse against ideal Butterworth (%) | at most 10 | 4.23 | tt | | met |
+| function, pulse against own AC response (%) | at most 5 | 1.52 | ss_cold | 1.16 to 1.52 | met |
+| vce_tone (V) | at most 1.5 | 1.19 | tt, 1.35 V | 1.03 to 1.19 | met |
+| vce_wake (V) | at most 1.5 | 1.61 | ss_cold, 1.65 V | one run gave no value | pending |
+| supply at tt (mA) | at most 4 | 2.31 | tt | | met |
+| powerdown at ff_hot (uA) | at most 5 | 0.038 | ff_hot | | met |
+| wakeup (ns) | at most 500 | 104 | ss_cold | 89 to 126, one run gave no value | pending |
+| stability, phase margin (deg) | at least 45 | 53.2 | ff_hot | 53.2 to 57.6 | met |
+| startup, reference current (uA) | at least 5 | 7.18 | ss_cold | 7.18 to 14.53 | met |
+| model, cutoff against transistors (%) | at most 5 | | | no model | pending |
+| dynamic_range, stretch, .noise estimate (dB) | at least 50 | 52.58 | ff_hot | 52.58 to 53.84 | met |
 
-## 3. Commands
+Q from a second-order fit of the ac bench is 0.703 (tt), 0.702 (ss_cold) and
+0.705 (ff_hot). The response and pulse plots in doc/plots/ come from
+`make sim` at tt on the schematic. signoff/pending lists every open row and
+part with its figure and reason.
+
+## 4. Commands
 
 A fresh machine needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45 and the
-project's sign-off tool `signoff` on the PATH. The sign-off tool is needed to
-run the benches and to judge them. Only a run whose last line is SIGNOFF PASS
-is signed off, and SIGNOFF OPEN means that every failure is on the pending
-list.
+project's sign-off tool `signoff` on the PATH. The sign-off tool runs the
+benches and judges them. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failure is on the pending list,
+signoff/pending.
 
-The first command installs the Python packages and runs the benches that
-exist at the typical corner. The filter's response plots will come with the
-signal path, which is not built yet.
+The first command installs the Python packages, simulates the whole filter
+at the typical corner (ac, pulse and tone benches) and writes the response
+plots doc/plots/response.png and doc/plots/pulse.png.
 
-    python3 -m pip install numpy scipy pytest && make sim
+    python3 -m pip install numpy scipy pytest matplotlib && make sim
 
-The second command does the same set-up and runs the tests: the pytest suite,
-the whole sign-off run, and a print of signoff/pending.
+The second command does the set-up and runs the tests: the pytest suite, the
+whole sign-off run and a print of signoff/pending.
 
     .ci/run
 
-`make tables` rewrites the device tables in tables/ from ngspice sweeps.
+`make blocks` runs the block benches at the typical corner, `make probes`
+rewrites the VCE probe lists after a change to the cells, and `make tables`
+rewrites the device tables in tables/ from ngspice sweeps.
