@@ -2,7 +2,6 @@
 # idle.py    supply current of the macro and of each block
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -96,19 +95,15 @@ def averages(data, count, start):
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and folder):
-        print("idle.py runs under signoff, which sets SIGNOFF_HEADER, "
-              "SIGNOFF_NETLIST and SIGNOFF_DIR", file=sys.stderr)
+    paths = loops.command_paths("idle.py")
+    if paths is None:
         return 2
-    folder = Path(folder)
+    header, netlist, folder = paths
     try:
         top, meters = split_supply(
             (ROOT / "cells" / "gyrologfilter.spice").read_text())
         loops.spiceinit(folder)
-        loops.simulate(deck(header, Path(netlist).read_text(), top, meters,
+        loops.simulate(deck(header, netlist.read_text(), top, meters,
                             "idle.txt"), folder, "idle")
         count = 2 + len(meters) + 2 * len(FEEDS)
         values = averages(measure.read_wrdata(folder / "idle.txt"), count,

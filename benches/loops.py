@@ -275,22 +275,30 @@ def measure_loop(loop, header, cells_text, top_text, folder):
     return phase_margin(freq, return_ratio(v1, i1, v2)), count
 
 
+def command_paths(script):
+    """Header, netlist and run folder of a signoff command bench, or None."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    values = [os.environ.get(name) for name in names]
+    if not all(values):
+        print(f"{script} runs under signoff, which sets {', '.join(names)}",
+              file=sys.stderr)
+        return None
+    return [Path(value) for value in values]
+
+
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and folder):
-        print("loops.py runs under signoff, which sets SIGNOFF_HEADER, "
-              "SIGNOFF_NETLIST and SIGNOFF_DIR", file=sys.stderr)
+    paths = command_paths("loops.py")
+    if paths is None:
         return 2
-    cells_text = Path(netlist).read_text()
+    header, netlist, folder = paths
+    cells_text = netlist.read_text()
     top_text = (ROOT / "cells" / "gyrologfilter.spice").read_text()
     margins = {}
     try:
-        spiceinit(Path(folder))
+        spiceinit(folder)
         for loop in LOOPS:
             (margin, crossing), count = measure_loop(loop, header, cells_text,
-                                                     top_text, Path(folder))
+                                                     top_text, folder)
             margins[loop.name] = margin
             print(f"loop {loop.name}: {count} terminals cut, crossing "
                   f"{crossing / 1e9:.3g} GHz", file=sys.stderr)

@@ -292,5 +292,10 @@ xmn_s8   vcn      pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
 xmn_s9   vcn1     pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
 xmn_s10  core_g   pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
 xmn_s11  core_g2  pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
+* Replica midpoints held too. Left floating in sleep they stopped the
+* simulator with 'timestep too small' at the wake edge (ff_hot).
+xmn_s12  cg_s     pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
+xmn_s13  g2_s     pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
+xmn_s14  g2_m     pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
 
 .ends

@@ -85,9 +85,10 @@ xmp_s0   bleed_g  pd_b     vdd      vdd      sg13_hv_pmos w=1u l=0.45u ng=1
 xmn_s1   tail_g   pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
 xmn_s2   cas_g    pd       vss      vss      sg13_hv_nmos w=1u l=0.45u ng=1
 
-* In sleep the collectors are tied to the sensed common mode. Left open they
-* float up on PMOS leakage to 2.7 V and see that VCE as the tail wakes.
-xmn_s3   col_a    pd       cm       vss      sg13_hv_nmos w=1u l=0.45u ng=1
-xmn_s4   col_b    pd       cm       vss      sg13_hv_nmos w=1u l=0.45u ng=1
+* In sleep the collectors are tied to the sensed common mode. Wide, because
+* at sleep entry the splitter diodes jump to vdd and kick the collectors up
+* through the cascodes (2.6 V at ss_cold with a 1 um switch).
+xmn_s3   col_a    pd       cm       vss      sg13_hv_nmos w=8u l=0.45u ng=2
+xmn_s4   col_b    pd       cm       vss      sg13_hv_nmos w=8u l=0.45u ng=2
 
 .ends

@@ -23,14 +23,14 @@ DR1   5 degrees of excess phase per integrator       blocks cutoff        at mos
       raise Q to 0.81 and fc by 11 %                                      (DR13), poles scale with I0 or Iq,          bench prints Q
                                                                           damping set for Q = 0.707 with excess
                                                                           phase
-DR2   single devices give about 20 % sigma per       blocks               gain-setting junctions built from 16        cutoff_mismatch row, 30         met, 30 samples 41.3 to 55.0 MHz (sigma not yet printed)
+DR2   single devices give about 20 % sigma per       blocks               gain-setting junctions built from 16        cutoff_mismatch row, 30         met, 30 samples 42.4 to 53.9 MHz (sigma not yet printed)
       translinear loop and 10 % on fc                cutoff_mismatch      written-out units, cutoff sigma at most     samples
                                                                           5 % at tt
 DR3   centring allocation over-committed, 39.8 and   blocks cutoff        48.8 +- 0.2 MHz at tt, +-1.2 % elsewhere,   cutoff row at three corners     cutoff met (40.44 to 57.58 MHz), tt centring 47.94 MHz is off the 48.8 MHz budget (pending centring)
       60.0 MHz at the corners                                             Q drift at most 0.004
 DR4   PTAT Iq makes full scale 5.15 Iq cold and      risks thd, vce_tone  Iq and class-A biases temperature-flat,     thd and vce_tone rows, tone     met, fs_over_iq 3.8 to 4.7 (x2 rest current as Iq), THD -48.4 dBc worst
       3.0 Iq hot                                                          only I0 is PTAT                             bench prints fs_over_iq
-DR5   V-to-I collector range cannot be met by a      risks vce_tone, thd  cascode gates follow the sensed input       thd, vce_tone, vce_wake and     vce_tone met (1.19 V), thd met; vce_wake 1.61 V at ss_cold 1.65 V (pending)
+DR5   V-to-I collector range cannot be met by a      risks vce_tone, thd  cascode gates follow the sensed input       thd, vce_tone, vce_wake and     met, vce_tone 1.19 V, vce_wake 1.46 V, thd -48.4 dBc worst
       VBE-referred cascode at both common modes                           common mode plus a fixed drop               wakeup at vcm_in 1.35 and 1.65
 DR6   function_tt had no delay budget or latency     blocks function_tt   best-fit latency removed, 50 ps outside     function_tt and function rows   met, function_tt 4.2 %, function 1.5 % worst; group delay outside the loops is about 0.6 ns (pending delay_budget)
       definition, 13 to 21 % error                                        the loops, loop poles sized at the
@@ -54,7 +54,7 @@ The following table lists these findings.
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
 ID    Failing case                                   Severity             Fix                                         Covered by                      Met
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
-DR10  a split between the + and - paths of a         risks thd            cross copies join the matching rule,        thd row, tone bench mismatch    thd met; mismatch tone sample not built (pending tone_mismatch)
+DR10  a split between the + and - paths of a         risks thd            cross copies join the matching rule,        thd row, tone bench mismatch    thd met; the mismatch sample (make mismatch, tt, seed 7) gives -36.4 dBc, outside CI (pending tone_mismatch)
       coefficient turns the pair's common part                            h = 0, one fixed-seed mismatch sample of    figure
       into a second harmonic                                              the tone
 DR11  base current of readouts and copies is a       risks thd            compensation through npn13G2 devices that   thd row, tone at slow process   not built (pending beta_compensation); thd met without it
@@ -78,7 +78,7 @@ The following table lists these cases.
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
 ID    Failing case                                   Severity             Fix                                         Covered by                      Met
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
-SR1   a reference that never starts leaves the       blocks wakeup        final value from an enabled operating       wake bench                      built, final value checked, 89 to 126 ns; one run stops on a time step (pending wakeup)
+SR1   a reference that never starts leaves the       blocks wakeup        final value from an enabled operating       wake bench                      met, final value checked, 79 to 104 ns at every corner and common mode
       output at zero, so settling reads 0 ns and                          point at the same input, held within 25 %
       passes                                                              of half of full scale, and each wake must
                                                                           end inside the 1 % band

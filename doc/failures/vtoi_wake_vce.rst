@@ -18,3 +18,11 @@ tied to the sensed common mode. A scratch wake deck of the enable, reference,
 V-to-I and splitter then gave a largest VCE of 1.04 V at tt (vcm_in 1.35 V)
 and 0.77 V at ff_hot (vcm_in 1.65 V). The wake bench of the whole filter
 covers the case at every corner and both common modes.
+
+The same bench then found 1.61 V at ss_cold (vcm_in 1.65 V), this time at
+sleep entry. The splitter's PMOS diodes are pulled to vdd as pd_b falls and
+kick the collectors up through the cascodes' overlap capacitance, faster than
+a 1 um switch to the common mode could hold them. With an 8 um switch the
+scratch deck (enable, reference, V-to-I and splitter, on, sleep, on) gives
+1.37 V at ss_cold with inn 0.1 V below inp. A 20 um switch gave the same, so
+the rest is set by the timing of pd against pd_b.

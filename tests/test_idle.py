@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# test_idle.py    known answers for the idle-current bench
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import idle  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+TOP = """.subckt gyrologfilter vdd vss en inp inn outp outn
+xfirst     vdd vss en a        cell_a
+xsecond    vdd vss a outp      cell_b
+cwire      a   vss 8f
+.ends
+"""
+
+
+def test_split_supply_meters_every_block():
+    text, meters = idle.split_supply(TOP)
+    assert meters == ["vmeter_xfirst", "vmeter_xsecond"]
+    lines = text.splitlines()
+    assert "xfirst vdd_xfirst vss en a cell_a" in lines
+    assert "vmeter_xsecond vdd vdd_xsecond dc 0" in lines
+    assert lines.index("vmeter_xsecond vdd vdd_xsecond dc 0") < lines.index(".ends")
+    assert "cwire      a   vss 8f" in lines
+
+
+def test_split_supply_refuses_no_block():
+    with pytest.raises(MeasureError):
+        idle.split_supply(".subckt t vdd vss\nr1 vdd vss 1k\n.ends\n")
+
+
+def test_averages_after_settling():
+    time = np.linspace(0, 1.5e-6, 301)
+    first = np.where(time < 1e-6, 5.0, 2.0)
+    second = np.where(time < 1e-6, -1.0, 3.0)
+    data = np.column_stack([time, first, time, second])
+    assert idle.averages(data, 2, 1e-6) == pytest.approx([2.0, 3.0])
+    with pytest.raises(MeasureError):
+        idle.averages(data, 2, 1.49e-6)
+
+
+# ----------------------------------------------------------------------------
+# Mismatch header of the tone sample
+# ----------------------------------------------------------------------------
+
+HEADER = """* ss_cold
+.lib /kit/cornerMOSlv.lib mos_ss
+.lib /kit/cornerMOShv.lib mos_ss
+.lib /kit/cornerRES.lib res_wcs
+.lib /kit/cornerCAP.lib cap_wcs
+.lib /kit/cornerHBT.lib hbt_wcs
+.lib /kit/cornerDIO.lib dio_ss
+.option seed=1
+.temp -40
+"""
+
+
+def test_mismatch_header_switches_every_family():
+    import tone_mismatch
+    text = tone_mismatch.mismatch_header(HEADER)
+    assert ".lib /kit/cornerHBT.lib hbt_wcs_mismatch" in text
+    assert ".lib /kit/cornerMOShv.lib mos_ss_mismatch" in text
+    assert ".lib /kit/cornerDIO.lib dio_ss\n" in text
+    assert f".option seed={tone_mismatch.SEED}" in text
+    assert ".option seed=1\n" not in text
+    with pytest.raises(MeasureError):
+        tone_mismatch.mismatch_header(HEADER.replace("cornerHBT", "cornerXYZ"))

@@ -70,23 +70,26 @@ value and the spread over the runs.
 | Row | Limit | Worst | Where | Spread | State |
 |---|---|---|---|---|---|
 | cutoff (MHz) | 40 to 60 | 40.44 | ss_cold | 40.44 to 57.58 (tt 47.94) | met |
-| cutoff_mismatch, 30 samples at tt (MHz) | 40 to 60 | 41.35 | sample 21 | 41.35 to 55.04 | met |
+| cutoff_mismatch, 30 samples at tt (MHz) | 40 to 60 | 42.42 | sample 14 | 42.42 to 53.90 | met |
 | peaking (dB) | at most 1 | 0.00001 | ff_hot | 0 to 0.00001 | met |
-| thd, 5 MHz full scale (dBc) | at most -35 | -48.44 | ss_cold, 1.65 V | -53.14 to -48.44 | met |
+| thd, 5 MHz full scale (dBc) | at most -35 | -48.43 | ss_cold, 1.65 V | -53.14 to -48.43 | met |
 | function_tt, pulse against ideal Butterworth (%) | at most 10 | 4.23 | tt | | met |
-| function, pulse against own AC response (%) | at most 5 | 1.52 | ss_cold | 1.16 to 1.52 | met |
+| function, pulse against own AC response (%) | at most 5 | 1.52 | ss_cold | 1.15 to 1.52 | met |
 | vce_tone (V) | at most 1.5 | 1.19 | tt, 1.35 V | 1.03 to 1.19 | met |
-| vce_wake (V) | at most 1.5 | 1.61 | ss_cold, 1.65 V | one run gave no value | pending |
+| vce_wake (V) | at most 1.5 | 1.46 | ss_cold, 1.35 V | 1.26 to 1.46 | met |
 | supply at tt (mA) | at most 4 | 2.31 | tt | | met |
 | powerdown at ff_hot (uA) | at most 5 | 0.038 | ff_hot | | met |
-| wakeup (ns) | at most 500 | 104 | ss_cold | 89 to 126, one run gave no value | pending |
+| wakeup (ns) | at most 500 | 104 | ss_cold, 1.35 V | 79 to 104 | met |
 | stability, phase margin (deg) | at least 45 | 53.2 | ff_hot | 53.2 to 57.6 | met |
 | startup, reference current (uA) | at least 5 | 7.18 | ss_cold | 7.18 to 14.53 | met |
 | model, cutoff against transistors (%) | at most 5 | | | no model | pending |
 | dynamic_range, stretch, .noise estimate (dB) | at least 50 | 52.58 | ff_hot | 52.58 to 53.84 | met |
 
 Q from a second-order fit of the ac bench is 0.703 (tt), 0.702 (ss_cold) and
-0.705 (ff_hot). The response and pulse plots in doc/plots/ come from
+0.705 (ff_hot). One fixed mismatch sample of the full-scale tone (`make
+mismatch`, seed 7, tt) gave -36.4 dBc THD, 1.4 dB inside the limit, so the
+even harmonic from half-pair mismatch is the closest row to failing. It is
+run outside the sign-off run, which skips a bench that no row names. The response and pulse plots in doc/plots/ come from
 `make sim` at tt on the schematic. signoff/pending lists every open row and
 part with its figure and reason.
 
