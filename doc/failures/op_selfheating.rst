@@ -32,3 +32,14 @@ why. No unit carries more than about 40 uW, which heats it by about 0.5 K at
 the kit's thermal resistance of about 11 kK/W. With this, the ac bench at
 ss_cold solves in 23 s where it had failed after 15 minutes. The block
 benches and the startup bench keep self-heating on.
+
+3. Wake edge at ff_hot
+----------------------
+
+With self-heating off, the wake bench still stopped with 'timestep too
+small' 20 ns after en rose, at ff_hot with vcm_in 1.65 V, on the first unit
+of the reference's core_g replica. The midpoints of the two cascode gate
+replicas (between the hv NMOS diode and the npn13G2 diodes) had no DC path in
+sleep and floated. They are now held at vss in sleep like the other lines,
+and the same run settles in 79 ns with a largest VCE of 1.26 V. A larger
+gmin or a 1 Tohm shunt on every node did not help.
