@@ -198,7 +198,12 @@ def phase_margin(freq, gain):
 
 def deck(header, cells, top, loop, probe_v, probe_i, record):
     if loop.fixture:
-        circuit = [loop.fixture.replace(f" {loop.cell}\n", f" {loop.cell}_loop\n"),
+        fixture, moved = re.subn(rf"\b{loop.cell}$", f"{loop.cell}_loop",
+                                 loop.fixture, flags=re.MULTILINE)
+        if moved != 1:
+            raise MeasureError(f"{loop.name}: the fixture holds {moved} "
+                               f"instances of {loop.cell}, 1 needed")
+        circuit = [fixture,
                    "vsupply vdd 0 {vdd}"]
         path = loop.instance
     else:

@@ -111,3 +111,13 @@ def test_retarget_follows_continuation():
     assert "+ outp amp_loop" in text
     with pytest.raises(MeasureError):
         loops.retarget(TOP, "xtwo", "amp")
+
+
+def test_deck_moves_the_fixture_instance_once():
+    loop = LOOP._replace(fixture="xone vdd 0 a b amp\nr1 a 0 1k\n")
+    text = loops.deck("header.spice", "", "", loop, 1, 0, "record.txt")
+    assert "xone vdd 0 a b amp_loop" in text
+    for fixture in ("r1 a 0 1k\n", "xone vdd 0 a b amp\nxtwo vdd 0 a b amp\n"):
+        with pytest.raises(MeasureError):
+            loops.deck("header.spice", "", "", LOOP._replace(fixture=fixture),
+                       1, 0, "record.txt")
