@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG  = signoff/gyrologfilter.toml
 
-.PHONY: test sim mismatch probes blocks tables
+.PHONY: test sim probes blocks tables
 
 # unit tests, whole sign-off, then the open items
 test:
@@ -19,10 +19,6 @@ sim:
 	signoff sim $(CONFIG) pulse --corner tt
 	signoff sim $(CONFIG) tone --corner tt
 	$(PYTHON) doc/plots.py
-
-# full-scale tone on one fixed mismatch sample, typical corner
-mismatch:
-	signoff sim $(CONFIG) tone_mismatch --corner tt
 
 # VCE probe lists, after any change to the cells
 probes:

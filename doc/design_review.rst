@@ -54,10 +54,10 @@ The following table lists these findings.
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
 ID    Failing case                                   Severity             Fix                                         Covered by                      Met
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
-DR10  a split between the + and - paths of a         risks thd            cross copies join the matching rule,        thd row, tone bench mismatch    thd met; the mismatch sample (make mismatch, tt, seed 7) gives -36.4 dBc, outside CI (pending tone_mismatch)
+DR10  a split between the + and - paths of a         risks thd            cross copies join the matching rule,        thd row, tone bench mismatch    thd met; the tone bench prints thd_mismatch_dbc at every run, -36.5 dBc at tt and 1.35 V, -36.0 dBc at slow process, 3.0 V and 125 C (seed 7)
       coefficient turns the pair's common part                            h = 0, one fixed-seed mismatch sample of    figure
       into a second harmonic                                              the tone
-DR11  base current of readouts and copies is a       risks thd            compensation through npn13G2 devices that   thd row, tone at slow process   not built (pending beta_compensation); thd met without it
+DR11  base current of readouts and copies is a       risks thd            compensation through npn13G2 devices that   thd row, tone at slow process   not built (pending beta_compensation); thd met without it, -43.0 dBc and Q 0.7007 at slow process, 3.0 V and 125 C
       loss that moves with the signal and beta                            track beta, tone run at slow process and    and 125 C
                                                                           125 C
 DR12  supply table undercounted x2 at h = 2          minor                h = 0, block currents printed against the   idle bench, idd per block       met, idle bench prints each block, gyro_split over its target (pending current_budget)

@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import idle  # noqa: E402
+import tone  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 TOP = """.subckt gyrologfilter vdd vss en inp inn outp outn
@@ -63,12 +64,48 @@ HEADER = """* ss_cold
 
 
 def test_mismatch_header_switches_every_family():
-    import tone_mismatch
-    text = tone_mismatch.mismatch_header(HEADER)
+    text = tone.mismatch_header(HEADER)
     assert ".lib /kit/cornerHBT.lib hbt_wcs_mismatch" in text
     assert ".lib /kit/cornerMOShv.lib mos_ss_mismatch" in text
     assert ".lib /kit/cornerDIO.lib dio_ss\n" in text
-    assert f".option seed={tone_mismatch.SEED}" in text
+    assert f".option seed={tone.SEED}" in text
     assert ".option seed=1\n" not in text
     with pytest.raises(MeasureError):
-        tone_mismatch.mismatch_header(HEADER.replace("cornerHBT", "cornerXYZ"))
+        tone.mismatch_header(HEADER.replace("cornerHBT", "cornerXYZ"))
+
+
+# ----------------------------------------------------------------------------
+# Tone deck under a command bench
+# ----------------------------------------------------------------------------
+
+DECK = """title line
+.param vcm_in=1.5
+.include $ROOT/benches/harness.inc
+vdrive drive 0 dc 0
+.end
+"""
+
+
+def test_deck_takes_the_common_mode_from_the_header():
+    text = tone.deck(DECK, HEADER + ".param vcm_in=1.35\n", "* cells\n")
+    lines = text.splitlines()
+    assert lines[0] == "title line"
+    assert ".param vcm_in=1.35" in lines
+    assert ".param vcm_in=1.5" not in lines
+    assert lines.index("* cells") < lines.index("vdrive drive 0 dc 0")
+    assert f".include {tone.ROOT}/benches/harness.inc" in lines
+
+
+def test_deck_refuses_a_header_without_common_mode():
+    with pytest.raises(MeasureError):
+        tone.deck(DECK, HEADER, "* cells\n")
+
+
+def test_deck_refuses_a_deck_without_or_with_two_defaults():
+    header = HEADER + ".param vcm_in=1.35\n"
+    with pytest.raises(MeasureError):
+        tone.deck(DECK.replace(".param vcm_in=1.5\n", ""), header, "")
+    with pytest.raises(MeasureError):
+        tone.deck(DECK.replace(".param vcm_in=1.5\n",
+                               ".param vcm_in=1.5\n.param vcm_in=1.6\n"),
+                  header, "")

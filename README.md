@@ -86,10 +86,12 @@ value and the spread over the runs.
 | dynamic_range, stretch, .noise estimate (dB) | at least 50 | 52.58 | ff_hot | 52.58 to 53.84 | met |
 
 Q from a second-order fit of the ac bench is 0.703 (tt), 0.702 (ss_cold) and
-0.705 (ff_hot). One fixed mismatch sample of the full-scale tone (`make
-mismatch`, seed 7, tt) gave -36.4 dBc THD, 1.4 dB inside the limit, so the
-even harmonic from half-pair mismatch is the closest row to failing. It is
-run outside the sign-off run, which skips a bench that no row names. The response and pulse plots in doc/plots/ come from
+0.705 (ff_hot). The tone bench runs each full-scale tone twice: on the
+corner's models, and on one fixed mismatch sample (seed 7) whose THD it prints
+as thd_mismatch_dbc, a figure with no row. At tt and vcm_in 1.35 V that sample
+gave -36.5 dBc against -51.0 dBc nominal (`signoff sim ... tone --corner tt
+--at vcm_in=1.35`), so the even harmonic from half-pair mismatch is the
+closest figure to the -35 dBc limit. The response and pulse plots in doc/plots/ come from
 `make sim` at tt on the schematic. signoff/pending lists every open row and
 part with its figure and reason.
 
