@@ -8,19 +8,21 @@
 .subckt gyro_core vdd vss pd c1p c1n c2p c2n k_up k_un k_1p k_1n k_2p k_2n
 + e_1p e_1n e_2p e_2n vbn0 vcn
 
-* The capacitors were trimmed at tt for fc and for Q = 0.707 with 23
-* damping units and the excess phase of the chains. Their size allows
-* for the junction and wire loads of their nodes.
+* The capacitors were trimmed at tt for fc = 48.8 MHz, the centre of the
+* cutoff window, and for Q = 0.707 with 23 damping units and the excess
+* phase of the chains. Q goes with sqrt(C1/C2) over the damping and fc with
+* 1/sqrt(C1 C2), so x1 takes 27.9 um units and x2 27.735 um units. Their
+* size allows for the junction and wire loads of their nodes.
 
 * ----------------------------------------------------------------------------
 * State x1, plus half
 * ----------------------------------------------------------------------------
 
 * capacitor, four cap_cmim units
-xc_1p_1      c1p       vss       cap_cmim w=28.0u l=28.0u
-xc_1p_2      c1p       vss       cap_cmim w=28.0u l=28.0u
-xc_1p_3      c1p       vss       cap_cmim w=28.0u l=28.0u
-xc_1p_4      c1p       vss       cap_cmim w=28.0u l=28.0u
+xc_1p_1      c1p       vss       cap_cmim w=27.9u l=27.9u
+xc_1p_2      c1p       vss       cap_cmim w=27.9u l=27.9u
+xc_1p_3      c1p       vss       cap_cmim w=27.9u l=27.9u
+xc_1p_4      c1p       vss       cap_cmim w=27.9u l=27.9u
 
 * copy into the chain
 xq_cp1p_1    e_1p      c1p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -117,10 +119,10 @@ xq_dm1p_23   c1p       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_sel
 * ----------------------------------------------------------------------------
 
 * capacitor, four cap_cmim units
-xc_1n_1      c1n       vss       cap_cmim w=28.0u l=28.0u
-xc_1n_2      c1n       vss       cap_cmim w=28.0u l=28.0u
-xc_1n_3      c1n       vss       cap_cmim w=28.0u l=28.0u
-xc_1n_4      c1n       vss       cap_cmim w=28.0u l=28.0u
+xc_1n_1      c1n       vss       cap_cmim w=27.9u l=27.9u
+xc_1n_2      c1n       vss       cap_cmim w=27.9u l=27.9u
+xc_1n_3      c1n       vss       cap_cmim w=27.9u l=27.9u
+xc_1n_4      c1n       vss       cap_cmim w=27.9u l=27.9u
 
 * copy into the chain
 xq_cp1n_1    e_1n      c1n       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -217,10 +219,10 @@ xq_dm1n_23   c1n       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_sel
 * ----------------------------------------------------------------------------
 
 * capacitor, four cap_cmim units
-xc_2p_1      c2p       vss       cap_cmim w=28.0u l=28.0u
-xc_2p_2      c2p       vss       cap_cmim w=28.0u l=28.0u
-xc_2p_3      c2p       vss       cap_cmim w=28.0u l=28.0u
-xc_2p_4      c2p       vss       cap_cmim w=28.0u l=28.0u
+xc_2p_1      c2p       vss       cap_cmim w=27.735u l=27.735u
+xc_2p_2      c2p       vss       cap_cmim w=27.735u l=27.735u
+xc_2p_3      c2p       vss       cap_cmim w=27.735u l=27.735u
+xc_2p_4      c2p       vss       cap_cmim w=27.735u l=27.735u
 
 * copy into the chain
 xq_cp2p_1    e_2p      c2p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -281,10 +283,10 @@ xq_cc2p_16   c2p       c2n       vss       vss       npn13G2 Nx=1 selft={hbt_sel
 * ----------------------------------------------------------------------------
 
 * capacitor, four cap_cmim units
-xc_2n_1      c2n       vss       cap_cmim w=28.0u l=28.0u
-xc_2n_2      c2n       vss       cap_cmim w=28.0u l=28.0u
-xc_2n_3      c2n       vss       cap_cmim w=28.0u l=28.0u
-xc_2n_4      c2n       vss       cap_cmim w=28.0u l=28.0u
+xc_2n_1      c2n       vss       cap_cmim w=27.735u l=27.735u
+xc_2n_2      c2n       vss       cap_cmim w=27.735u l=27.735u
+xc_2n_3      c2n       vss       cap_cmim w=27.735u l=27.735u
+xc_2n_4      c2n       vss       cap_cmim w=27.735u l=27.735u
 
 * copy into the chain
 xq_cp2n_1    e_2n      c2n       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
