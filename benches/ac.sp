@@ -1,6 +1,6 @@
 gyrologfilter differential small-signal response
 * ----------------------------------------------------------------------------
-* ac.sp    cutoff, peaking and Q of the whole filter
+* ac.sp    cutoff, peaking, Q and integrator 2 excess phase of the filter
 * ----------------------------------------------------------------------------
 
 .param vcm_in=1.5
@@ -14,11 +14,15 @@ vdrive   drive    0        dc 0 ac 1
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(xdut.c1p) v(xdut.c1n) v(xdut.c2p) v(xdut.c2n)
 op
 ac dec 40 100k 10g
 let response = v(outp) - v(outn)
 wrdata ac.txt real(response) imag(response)
+* the two states as capacitor voltages, for the excess phase of integrator 2
+let x1 = v(xdut.c1p) - v(xdut.c1n)
+let x2 = v(xdut.c2p) - v(xdut.c2n)
+wrdata states.txt real(x1) imag(x1) real(x2) imag(x2)
 .endc
 
 .end

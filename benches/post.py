@@ -31,6 +31,8 @@ WAKE_FINAL_TOL  = 0.25          # final value against half of full scale
 BOLTZMANN_Q     = 8.617333e-5   # V/K
 NF              = 1.018         # emission coefficient of npn13G2 at 27 C
 NF_TC           = 1.5e-4        # its temperature coefficient, 1/K
+EXCESS_HZ       = 50e6          # where an integrator's excess phase is read
+LEAK_HZ         = 1e6           # where its loss is read
 
 
 def thermal_voltage(celsius):
@@ -160,9 +162,40 @@ def vce_figures(folder):
 # Benches
 # ----------------------------------------------------------------------------
 
+def integrator_excess(freq, ratio, at_hz=EXCESS_HZ, low_hz=LEAK_HZ):
+    """Excess phase (degrees) and leak corner (Hz) of a lossy integrator.
+
+    ratio is input over state, (j w C + G) exp(j phi(w)) with phi growing
+    with frequency. G/C is read from the angle at low_hz, where phi is
+    negligible, and phi is what the angle at at_hz exceeds 90 degrees less
+    the leak's share, atan(G / (w C)).
+    """
+    freq = measure._frequency_axis(freq)
+    ratio = measure._matched(freq, ratio, "ratio", complex_ok=True)
+    if freq[0] > low_hz or freq[-1] < at_hz:
+        raise MeasureError(f"sweep {freq[0]:.3g} to {freq[-1]:.3g} Hz does not "
+                           f"hold {low_hz:.3g} and {at_hz:.3g} Hz")
+    angle = np.unwrap(np.angle(ratio))
+    low = float(np.interp(np.log(low_hz), np.log(freq), angle))
+    high = float(np.interp(np.log(at_hz), np.log(freq), angle))
+    if not 0 < low < np.pi / 2:
+        raise MeasureError(f"angle {np.degrees(low):.1f} deg at {low_hz:.3g} Hz, "
+                           f"not an integrator with a loss")
+    leak_hz = low_hz / np.tan(low)
+    phi = high - np.pi / 2 + np.arctan(leak_hz / at_hz)
+    return float(np.degrees(phi)), float(leak_hz)
+
+
 def ac(folder):
     freq, response = complex_response(measure.read_wrdata(folder / "ac.txt"))
-    return ac_figures(freq, response)
+    figures = ac_figures(freq, response)
+    # integrator 2 alone: x1 over x2, both read as capacitor voltages
+    states_freq, (r1, i1, r2, i2) = pairs(
+        measure.read_wrdata(folder / "states.txt"), 4)
+    excess, leak = integrator_excess(states_freq, (r1 + 1j * i1) / (r2 + 1j * i2))
+    figures["excess2_deg"] = excess
+    figures["leak2_mhz"] = leak / 1e6
+    return figures
 
 
 def tone(folder):

@@ -107,6 +107,51 @@ def test_ac_figures_butterworth():
     assert figures["gain_dc"] == pytest.approx(0.08, rel=1e-3)
 
 
+def lossy_integrator(freq, excess_deg, leak_hz, scale=3.0):
+    """(j w C + G) exp(j phi), phi growing in proportion to frequency."""
+    w = 2 * np.pi * freq
+    c = 1e-12 * scale
+    phi = np.radians(excess_deg) * freq / 50e6
+    return (1j * w * c + 2 * np.pi * leak_hz * c) * np.exp(1j * phi)
+
+
+def test_integrator_excess_known_answer():
+    freq = np.logspace(5, 10, 201)
+    for excess, leak in ((1.66, 0.36e6), (3.32, 0.72e6)):
+        phi, corner = post.integrator_excess(freq, lossy_integrator(freq, excess, leak))
+        assert phi == pytest.approx(excess, abs=0.02)
+        assert corner == pytest.approx(leak, rel=0.01)
+
+
+def test_integrator_excess_sign_and_inverse():
+    freq = np.logspace(5, 10, 201)
+    ratio = lossy_integrator(freq, 1.5, 0.4e6)
+    # a lead reads negative, not as a lag
+    phi, _ = post.integrator_excess(freq, lossy_integrator(freq, -1.5, 0.4e6))
+    assert phi == pytest.approx(-1.5, abs=0.02)
+    # state over input is not an integrator's ratio
+    with pytest.raises(MeasureError):
+        post.integrator_excess(freq, 1 / ratio)
+    with pytest.raises(MeasureError):
+        post.integrator_excess(freq, -ratio)
+
+
+def test_integrator_excess_refuses_short_sweep_and_bad_input():
+    freq = np.logspace(6.5, 10, 101)
+    with pytest.raises(MeasureError):
+        post.integrator_excess(freq, lossy_integrator(freq, 1.5, 0.4e6))
+    freq = np.logspace(5, 7, 101)
+    with pytest.raises(MeasureError):
+        post.integrator_excess(freq, lossy_integrator(freq, 1.5, 0.4e6))
+    freq = np.logspace(5, 10, 201)
+    ratio = lossy_integrator(freq, 1.5, 0.4e6)
+    ratio[50] = np.nan
+    with pytest.raises(MeasureError):
+        post.integrator_excess(freq, ratio)
+    with pytest.raises(MeasureError):
+        post.integrator_excess(freq, ratio[:-1])
+
+
 # ----------------------------------------------------------------------------
 # Tone figures
 # ----------------------------------------------------------------------------
