@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG  = signoff/gyrologfilter.toml
 
-.PHONY: test sim probes blocks tables
+.PHONY: test sim probes blocks sensitivity samples tables
 
 # unit tests, whole sign-off, then the open items
 test:
@@ -29,6 +29,14 @@ blocks:
 	signoff sim benches/blocks.toml split --corner tt
 	signoff sim benches/blocks.toml integ --corner tt
 	signoff sim benches/blocks.toml out --corner tt
+
+# second harmonic per unit step of each + path, typical corner
+sensitivity:
+	signoff sim benches/blocks.toml sensitivity --corner tt --at vcm_in=1.35 --samples 0
+
+# full-scale tone on ten mismatch samples, typical corner
+samples:
+	signoff sim $(CONFIG) tone --corner tt --at vcm_in=1.35 --samples 10
 
 tables:
 	$(PYTHON) tables/sweep.py

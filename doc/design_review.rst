@@ -19,14 +19,14 @@ The following table lists the findings.
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
 ID    Failing case                                   Severity             Fix                                         Covered by                      Met
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
-DR1   5 degrees of excess phase per integrator       blocks cutoff        at most 2 degrees per integrator at tt      cutoff and peaking rows, ac     met, Q 0.703 (tt), 0.702 (ss_cold), 0.705 (ff_hot), peaking 0 dB
+DR1   5 degrees of excess phase per integrator       blocks cutoff        at most 2 degrees per integrator at tt      cutoff and peaking rows, ac     met, Q 0.7072 (tt), 0.7058 (ss_cold), 0.7090 (ff_hot), peaking 0 dB
       raise Q to 0.81 and fc by 11 %                                      (DR13), poles scale with I0 or Iq,          bench prints Q
                                                                           damping set for Q = 0.707 with excess
                                                                           phase
-DR2   single devices give about 20 % sigma per       blocks               gain-setting junctions built from 16        cutoff_mismatch row, 30         met, 30 samples 42.4 to 53.9 MHz (sigma not yet printed)
+DR2   single devices give about 20 % sigma per       blocks               gain-setting junctions built from 16        cutoff_mismatch row, 30         row met, 30 samples 43.2 to 54.8 MHz; sigma 2.97 MHz, 6.1 % against the 5 % aim (pending cutoff_sigma)
       translinear loop and 10 % on fc                cutoff_mismatch      written-out units, cutoff sigma at most     samples
                                                                           5 % at tt
-DR3   centring allocation over-committed, 39.8 and   blocks cutoff        48.8 +- 0.2 MHz at tt, +-1.2 % elsewhere,   cutoff row at three corners     cutoff met (40.44 to 57.58 MHz), tt centring 47.94 MHz is off the 48.8 MHz budget (pending centring)
+DR3   centring allocation over-committed, 39.8 and   blocks cutoff        48.8 +- 0.2 MHz at tt, +-1.2 % elsewhere,   cutoff row at three corners     cutoff met, 41.18 to 58.66 MHz; capacitors trimmed to 48.81 MHz and Q 0.7072 at tt on the schematic, the budget holds after extraction (pending centring); 38.76 and 61.93 MHz at the crossings (pending crossings)
       60.0 MHz at the corners                                             Q drift at most 0.004
 DR4   PTAT Iq makes full scale 5.15 Iq cold and      risks thd, vce_tone  Iq and class-A biases temperature-flat,     thd and vce_tone rows, tone     met, fs_over_iq 3.8 to 4.7 (x2 rest current as Iq), THD -48.4 dBc worst
       3.0 Iq hot                                                          only I0 is PTAT                             bench prints fs_over_iq
@@ -54,7 +54,7 @@ The following table lists these findings.
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
 ID    Failing case                                   Severity             Fix                                         Covered by                      Met
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
-DR10  a split between the + and - paths of a         risks thd            cross copies join the matching rule,        thd row, tone bench mismatch    thd met; the tone bench prints thd_mismatch_dbc at every run, -36.5 dBc at tt and 1.35 V, -36.0 dBc at slow process, 3.0 V and 125 C (seed 7)
+DR10  a split between the + and - paths of a         risks thd            cross copies join the matching rule,        thd row, tone bench mismatch    not met: the tone bench prints thd_mismatch_dbc at every run (seed 7: -36.5 dBc at tt and 1.35 V, -36.0 dBc at slow process, 3.0 V and 125 C), but 6 of 10 samples at tt exceed -35 dBc, -43.9 to -27.3 dBc, from about twenty group splits (failure note "Second harmonic of mismatched parts above the THD limit", pending thd_mismatch); thd row met
       coefficient turns the pair's common part                            h = 0, one fixed-seed mismatch sample of    figure
       into a second harmonic                                              the tone
 DR11  base current of readouts and copies is a       risks thd            compensation through npn13G2 devices that   thd row, tone at slow process   not built (pending beta_compensation); thd met without it, -43.0 dBc and Q 0.7007 at slow process, 3.0 V and 125 C
@@ -62,7 +62,7 @@ DR11  base current of readouts and copies is a       risks thd            compen
                                                                           125 C
 DR12  supply table undercounted x2 at h = 2          minor                h = 0, block currents printed against the   idle bench, idd per block       met, idle bench prints each block, gyro_split over its target (pending current_budget)
                                                                           table
-DR13  1 degree per integrator does not fit 16-unit   minor                2 degrees per integrator at tt, absorbed    ac bench Q at three corners,    Q drift 0.003 met; integrator 1 at 3.05 degrees (pending excess_phase)
+DR13  1 degree per integrator does not fit 16-unit   minor                2 degrees per integrator at tt, absorbed    ac bench Q at three corners,    Q drift 0.0018 met; integrator 2 adds 1.66 degrees (tt), 1.91 (ss_cold), 1.47 (ff_hot) in the ac bench; integrator 1's loop part not measured alone (pending excess_phase)
       junctions                                                           by the damping, at most 0.3 degree          integ block bench
                                                                           between corners
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
