@@ -10,11 +10,9 @@
 #
 # Not part of the sign-off: run it with make sensitivity.
 
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -23,8 +21,6 @@ import measure
 import post
 import tone
 from measure import MeasureError
-
-ROOT = Path(__file__).resolve().parents[1]
 
 # (cell, group prefix, what the group does)
 PATHS = [
@@ -78,22 +74,16 @@ def second_harmonic(folder):
 
 
 def run(name, text, folder):
-    folder = folder / name
-    folder.mkdir(exist_ok=True)
-    loops.spiceinit(folder)
-    loops.simulate(text, folder, "tone")
-    return second_harmonic(folder)
+    tone.simulate(text, folder / name)
+    return second_harmonic(folder / name)
 
 
 def main():
-    paths = loops.command_paths("sensitivity.py")
-    if paths is None:
+    given = tone.inputs("sensitivity.py")
+    if given is None:
         return 2
-    header, netlist, folder = paths
+    source, header_text, cells, folder = given
     try:
-        source = (ROOT / "benches" / "tone.sp").read_text()
-        header_text = header.read_text()
-        cells = netlist.read_text()
         jobs = {"nominal": (tone.deck(source, header_text, cells), 0)}
         for cell, prefix, _ in PATHS:
             stepped, units = add_unit(cells, cell, prefix)

@@ -74,22 +74,34 @@ def deck(text, header, cells):
     return "\n".join([title, header, cells, rest])
 
 
-def run(text, folder):
+def simulate(text, folder):
+    """One tone deck in its own folder, which it leaves tone.txt in."""
     folder.mkdir(exist_ok=True)
     loops.spiceinit(folder)
     loops.simulate(text, folder, "tone")
+
+
+def run(text, folder):
+    simulate(text, folder)
     return post.tone(folder)
 
 
-def main():
-    paths = loops.command_paths("tone.py")
+def inputs(script):
+    """The tone deck, header, cells and run folder of a command bench."""
+    paths = loops.command_paths(script)
     if paths is None:
-        return 2
+        return None
     header, netlist, folder = paths
+    return ((ROOT / "benches" / "tone.sp").read_text(), header.read_text(),
+            netlist.read_text(), folder)
+
+
+def main():
+    given = inputs("tone.py")
+    if given is None:
+        return 2
+    source, header_text, cells, folder = given
     try:
-        source = (ROOT / "benches" / "tone.sp").read_text()
-        cells = netlist.read_text()
-        header_text = header.read_text()
         nominal = run(deck(source, header_text, cells), folder)
         sample = run(deck(source, mismatch_header(header_text), cells),
                      folder / "mismatch")

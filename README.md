@@ -85,13 +85,24 @@ value and the spread over the runs.
 | model, cutoff against transistors (%) | at most 5 | | | no model | pending |
 | dynamic_range, stretch, .noise estimate (dB) | at least 50 | 52.58 | ff_hot | 52.58 to 53.84 | met |
 
-Q from a second-order fit of the ac bench is 0.703 (tt), 0.702 (ss_cold) and
-0.705 (ff_hot). The tone bench runs each full-scale tone twice: on the
-corner's models, and on one fixed mismatch sample (seed 7) whose THD it prints
-as thd_mismatch_dbc, a figure with no row. At tt and vcm_in 1.35 V that sample
-gave -36.5 dBc against -51.0 dBc nominal (`signoff sim ... tone --corner tt
---at vcm_in=1.35`), so the even harmonic from half-pair mismatch is the
-closest figure to the -35 dBc limit. The response and pulse plots in doc/plots/ come from
+Q from a second-order fit of the ac bench is 0.7072 (tt), 0.7058 (ss_cold)
+and 0.7090 (ff_hot), after the core capacitors were trimmed to the 48.8 MHz
+centre. The ac bench also reads integrator 2's excess phase at 50 MHz from
+the capacitor voltages: 1.66 degrees (tt), 1.91 (ss_cold) and 1.47 (ff_hot).
+
+The tone bench runs each full-scale tone twice: on the corner's models, and
+on one fixed mismatch sample (seed 7) whose THD it prints as
+thd_mismatch_dbc, a figure with no row. That sample gave -36.5 dBc at tt and
+vcm_in 1.35 V. Ten mismatch samples of the same tone at tt (`make samples`)
+gave -43.9 to -27.3 dBc, six of them above the -35 dBc limit, against -51.0
+dBc nominal. The excess is the second harmonic of about twenty splits
+between + and - groups of npn13G2 units (`make sensitivity` prints each
+path's share), under the kit's 10 % area sigma per instance. No row of the
+specification holds THD under mismatch; the item stands in signoff/pending
+(thd_mismatch) and in the failure note on the second harmonic of mismatched
+parts in doc/failures/.
+
+The response and pulse plots in doc/plots/ come from
 `make sim` at tt on the schematic. signoff/pending lists every open row and
 part with its figure and reason.
 
@@ -114,6 +125,8 @@ whole sign-off run and a print of signoff/pending.
 
     .ci/run
 
-`make blocks` runs the block benches at the typical corner, `make probes`
+`make blocks` runs the block benches at the typical corner, `make samples`
+the full-scale tone on ten mismatch samples, `make sensitivity` the second
+harmonic per unit step of each + path, `make probes`
 rewrites the VCE probe lists after a change to the cells, and `make tables`
 rewrites the device tables in tables/ from ngspice sweeps.
