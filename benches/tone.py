@@ -1,12 +1,16 @@
 # ----------------------------------------------------------------------------
 # tone.py    full-scale tone, nominal and on one fixed mismatch sample
 # ----------------------------------------------------------------------------
-# Runs benches/tone.sp twice at the corner that signoff sets: once on the
-# corner's own models, then with every device family on its mismatch section
+# Runs benches/tone.sp on the corner's own models and, at the typical
+# corner, once more with every device family on its mismatch section
 # and a fixed seed (design review DR10: a split between the + and - paths of
 # a coefficient shows as a second harmonic only in a mismatched sample).
 # The nominal run's figures keep their names; the sample's carry _mismatch.
+# The sample runs at the typical corner only, where signoff's own mismatch
+# samples run too: at ss_cold and vcm_in 1.65 V it had not finished after 30
+# minutes in the sign-off run, which stands in signoff/pending.
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -16,6 +20,8 @@ import post
 from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
+
+SAMPLE_CORNER = "tt"
 
 # The kit's mismatch sections of every device family the macro uses.
 FAMILIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib",
@@ -101,15 +107,25 @@ def main():
     if given is None:
         return 2
     source, header_text, cells, folder = given
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner is None:
+        print("tone: SIGNOFF_CORNER is not set", file=sys.stderr)
+        return 2
     try:
         nominal = run(deck(source, header_text, cells), folder)
-        sample = run(deck(source, mismatch_header(header_text), cells),
-                     folder / "mismatch")
+        sample = None
+        if corner == SAMPLE_CORNER:
+            sample = run(deck(source, mismatch_header(header_text), cells),
+                         folder / "mismatch")
     except MeasureError as error:
         print(f"tone: {error}", file=sys.stderr)
         return 1
     for name, value in nominal.items():
         print(f"{name} = {value:.6g}")
+    if sample is None:
+        print(f"tone: no mismatch sample at {corner}, only at {SAMPLE_CORNER}",
+              file=sys.stderr)
+        return 0
     for name, printed in SAMPLE_FIGURES.items():
         print(f"{printed} = {sample[name]:.6g}")
     return 0

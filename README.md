@@ -90,9 +90,11 @@ and 0.7090 (ff_hot), after the core capacitors were trimmed to the 48.8 MHz
 centre. The ac bench also reads integrator 2's excess phase at 50 MHz from
 the capacitor voltages: 1.66 degrees (tt), 1.91 (ss_cold) and 1.47 (ff_hot).
 
-The tone bench runs each full-scale tone twice: on the corner's models, and
-on one fixed mismatch sample (seed 7) whose THD it prints as
-thd_mismatch_dbc, a figure with no row. That sample gave -36.5 dBc at tt and
+The tone bench runs each full-scale tone on the corner's models and, at tt,
+once more on one fixed mismatch sample (seed 7) whose THD it prints as
+thd_mismatch_dbc, a figure with no row. At ss_cold and 1.65 V that sample had
+not finished after 30 minutes in a sign-off run, which stands in
+signoff/pending. That sample gave -36.5 dBc at tt and
 vcm_in 1.35 V. Ten mismatch samples of the same tone at tt (`make samples`)
 gave -43.9 to -27.3 dBc, six of them above the -35 dBc limit, against -51.0
 dBc nominal. The excess is the second harmonic of about twenty splits
