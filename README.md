@@ -56,8 +56,9 @@ testbench drives and loads it as the table states.
 
 ## 3. Results
 
-Every figure below comes from one `signoff run signoff/gyrologfilter.toml`
-on the schematic with estimated wire loads, at the three corners of the
+Every figure below comes from one `signoff run signoff/gyrologfilter.toml`,
+the one that `.ci/run` made on a clean clone after the last circuit change
+(17 minutes on 8 cores), on the schematic with estimated wire loads, at the three corners of the
 specification (tt 3.3 V 27 C, ss_cold 3.0 V -40 C, ff_hot 3.6 V 125 C), and
 at vcm_in of 1.35 and 1.65 V where the row asks for it. Benches of the whole
 filter run with npn13G2 self-heating off, for the reason given in
@@ -69,21 +70,21 @@ value and the spread over the runs.
 
 | Row | Limit | Worst | Where | Spread | State |
 |---|---|---|---|---|---|
-| cutoff (MHz) | 40 to 60 | 40.44 | ss_cold | 40.44 to 57.58 (tt 47.94) | met |
-| cutoff_mismatch, 30 samples at tt (MHz) | 40 to 60 | 42.42 | sample 14 | 42.42 to 53.90 | met |
-| peaking (dB) | at most 1 | 0.00001 | ff_hot | 0 to 0.00001 | met |
-| thd, 5 MHz full scale (dBc) | at most -35 | -48.43 | ss_cold, 1.65 V | -53.14 to -48.43 | met |
-| function_tt, pulse against ideal Butterworth (%) | at most 10 | 4.23 | tt | | met |
-| function, pulse against own AC response (%) | at most 5 | 1.52 | ss_cold | 1.15 to 1.52 | met |
+| cutoff (MHz) | 40 to 60 | 41.18 | ss_cold | 41.18 to 58.66 (tt 48.81) | met |
+| cutoff_mismatch, 30 samples at tt (MHz) | 40 to 60 | 43.23 | sample 14 | 43.23 to 54.84 | met |
+| peaking (dB) | at most 1 | 0.0008 | ff_hot | 0.00002 to 0.0008 | met |
+| thd, 5 MHz full scale (dBc) | at most -35 | -48.41 | ss_cold, 1.65 V | -53.11 to -48.41 | met |
+| function_tt, pulse against ideal Butterworth (%) | at most 10 | 3.02 | tt | | met |
+| function, pulse against own AC response (%) | at most 5 | 1.54 | ss_cold | 1.18 to 1.54 | met |
 | vce_tone (V) | at most 1.5 | 1.19 | tt, 1.35 V | 1.03 to 1.19 | met |
-| vce_wake (V) | at most 1.5 | 1.46 | ss_cold, 1.35 V | 1.26 to 1.46 | met |
+| vce_wake (V) | at most 1.5 | 1.46 | ss_cold, 1.65 V | 1.26 to 1.46 | met |
 | supply at tt (mA) | at most 4 | 2.31 | tt | | met |
 | powerdown at ff_hot (uA) | at most 5 | 0.038 | ff_hot | | met |
 | wakeup (ns) | at most 500 | 104 | ss_cold, 1.35 V | 79 to 104 | met |
 | stability, phase margin (deg) | at least 45 | 53.2 | ff_hot | 53.2 to 57.6 | met |
 | startup, reference current (uA) | at least 5 | 7.18 | ss_cold | 7.18 to 14.53 | met |
 | model, cutoff against transistors (%) | at most 5 | | | no model | pending |
-| dynamic_range, stretch, .noise estimate (dB) | at least 50 | 52.58 | ff_hot | 52.58 to 53.84 | met |
+| dynamic_range, stretch, .noise estimate (dB) | at least 50 | 52.53 | ff_hot | 52.53 to 53.79 | met |
 
 Q from a second-order fit of the ac bench is 0.7072 (tt), 0.7058 (ss_cold)
 and 0.7090 (ff_hot), after the core capacitors were trimmed to the 48.8 MHz
