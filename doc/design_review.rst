@@ -57,7 +57,7 @@ ID    Failing case                                   Severity             Fix   
 DR10  a split between the + and - paths of a         risks thd            cross copies join the matching rule,        thd row, tone bench mismatch    not met: the tone bench prints thd_mismatch_dbc at tt (seed 7: -36.5 dBc at 1.35 V; an earlier run at slow process, 3.0 V and 125 C gave -36.0 dBc), but 6 of 10 samples at tt exceed -35 dBc, -43.9 to -27.3 dBc, from about twenty group splits (failure note "Second harmonic of mismatched parts above the THD limit", pending thd_mismatch); thd row met
       coefficient turns the pair's common part                            h = 0, one fixed-seed mismatch sample of    figure
       into a second harmonic                                              the tone
-DR11  base current of readouts and copies is a       risks thd            compensation through npn13G2 devices that   thd row, tone at slow process   not built (pending beta_compensation); thd met without it, -43.0 dBc and Q 0.7007 at slow process, 3.0 V and 125 C
+DR11  base current of readouts and copies is a       risks thd            compensation through npn13G2 devices that   thd row, tone at slow process   not built (pending beta_compensation); thd met without it, -43.0 dBc (before the capacitor trim) and Q 0.7048 at slow process, 3.0 V and 125 C
       loss that moves with the signal and beta                            track beta, tone run at slow process and    and 125 C
                                                                           125 C
 DR12  supply table undercounted x2 at h = 2          minor                h = 0, block currents printed against the   idle bench, idd per block       met, idle bench prints each block, gyro_split over its target (pending current_budget)
