@@ -2534,131 +2534,131 @@ let vce_now = v(xdut.e1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_cp1p_16 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1p)
+let vce_now = v(xdut.f_u1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1p_1 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1p)
+let vce_now = v(xdut.f_u1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1p_2 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1p)
+let vce_now = v(xdut.f_u1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1p_3 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1p)
+let vce_now = v(xdut.f_u1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1p_4 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1p)
+let vce_now = v(xdut.f_u1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1p_5 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1p)
+let vce_now = v(xdut.f_u1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1p_6 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1p)
+let vce_now = v(xdut.f_u1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1p_7 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1p)
+let vce_now = v(xdut.f_u1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1p_8 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1p)
+let vce_now = v(xdut.f_u1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1p_9 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1p)
+let vce_now = v(xdut.f_u1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1p_10 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1p)
+let vce_now = v(xdut.f_u1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1p_11 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1p)
+let vce_now = v(xdut.f_u1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1p_12 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1p)
+let vce_now = v(xdut.f_u1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1p_13 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1p)
+let vce_now = v(xdut.f_u1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1p_14 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1p)
+let vce_now = v(xdut.f_u1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1p_15 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1p)
+let vce_now = v(xdut.f_u1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1p_16 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1p)
+let vce_now = v(xdut.f_x1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1p_1 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1p)
+let vce_now = v(xdut.f_x1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1p_2 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1p)
+let vce_now = v(xdut.f_x1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1p_3 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1p)
+let vce_now = v(xdut.f_x1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1p_4 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1p)
+let vce_now = v(xdut.f_x1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1p_5 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1p)
+let vce_now = v(xdut.f_x1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1p_6 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1p)
+let vce_now = v(xdut.f_x1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1p_7 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1p)
+let vce_now = v(xdut.f_x1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1p_8 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1p)
+let vce_now = v(xdut.f_x1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1p_9 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1p)
+let vce_now = v(xdut.f_x1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1p_10 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1p)
+let vce_now = v(xdut.f_x1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1p_11 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1p)
+let vce_now = v(xdut.f_x1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1p_12 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1p)
+let vce_now = v(xdut.f_x1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1p_13 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1p)
+let vce_now = v(xdut.f_x1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1p_14 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1p)
+let vce_now = v(xdut.f_x1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1p_15 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1p)
+let vce_now = v(xdut.f_x1) - v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1p_16 $&vce_hi $&vce_lo" >> vce.txt
@@ -2694,10 +2694,6 @@ let vce_now = v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_cc1p_8 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.c1p)
-let vce_hi = vecmax(vce_now)
-let vce_lo = vecmin(vce_now)
-echo "xdut.xcore.xq_cc1p_9 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
@@ -2790,6 +2786,10 @@ let vce_now = v(xdut.c1p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_dm1p_23 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.c1p)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xcore.xq_dm1p_24 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.e1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
@@ -2854,131 +2854,131 @@ let vce_now = v(xdut.e1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_cp1n_16 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1n)
+let vce_now = v(xdut.f_u1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1n_1 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1n)
+let vce_now = v(xdut.f_u1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1n_2 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1n)
+let vce_now = v(xdut.f_u1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1n_3 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1n)
+let vce_now = v(xdut.f_u1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1n_4 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1n)
+let vce_now = v(xdut.f_u1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1n_5 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1n)
+let vce_now = v(xdut.f_u1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1n_6 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1n)
+let vce_now = v(xdut.f_u1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1n_7 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1n)
+let vce_now = v(xdut.f_u1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1n_8 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1n)
+let vce_now = v(xdut.f_u1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1n_9 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1n)
+let vce_now = v(xdut.f_u1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1n_10 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1n)
+let vce_now = v(xdut.f_u1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1n_11 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1n)
+let vce_now = v(xdut.f_u1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1n_12 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1n)
+let vce_now = v(xdut.f_u1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1n_13 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1n)
+let vce_now = v(xdut.f_u1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1n_14 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1n)
+let vce_now = v(xdut.f_u1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1n_15 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_u1) - v(xdut.c1n)
+let vce_now = v(xdut.f_u1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fu1n_16 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1n)
+let vce_now = v(xdut.f_x1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1n_1 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1n)
+let vce_now = v(xdut.f_x1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1n_2 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1n)
+let vce_now = v(xdut.f_x1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1n_3 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1n)
+let vce_now = v(xdut.f_x1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1n_4 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1n)
+let vce_now = v(xdut.f_x1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1n_5 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1n)
+let vce_now = v(xdut.f_x1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1n_6 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1n)
+let vce_now = v(xdut.f_x1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1n_7 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1n)
+let vce_now = v(xdut.f_x1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1n_8 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1n)
+let vce_now = v(xdut.f_x1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1n_9 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1n)
+let vce_now = v(xdut.f_x1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1n_10 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1n)
+let vce_now = v(xdut.f_x1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1n_11 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1n)
+let vce_now = v(xdut.f_x1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1n_12 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1n)
+let vce_now = v(xdut.f_x1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1n_13 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1n)
+let vce_now = v(xdut.f_x1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1n_14 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1n)
+let vce_now = v(xdut.f_x1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1n_15 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x1) - v(xdut.c1n)
+let vce_now = v(xdut.f_x1) - v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx1n_16 $&vce_hi $&vce_lo" >> vce.txt
@@ -3014,10 +3014,6 @@ let vce_now = v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_cc1n_8 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.c1n)
-let vce_hi = vecmax(vce_now)
-let vce_lo = vecmin(vce_now)
-echo "xdut.xcore.xq_cc1n_9 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
@@ -3110,6 +3106,10 @@ let vce_now = v(xdut.c1n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_dm1n_23 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.c1n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xcore.xq_dm1n_24 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.e2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
@@ -3174,67 +3174,67 @@ let vce_now = v(xdut.e2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_cp2p_16 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2p)
+let vce_now = v(xdut.f_x2) - v(xdut.c2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2p_1 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2p)
+let vce_now = v(xdut.f_x2) - v(xdut.c2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2p_2 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2p)
+let vce_now = v(xdut.f_x2) - v(xdut.c2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2p_3 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2p)
+let vce_now = v(xdut.f_x2) - v(xdut.c2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2p_4 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2p)
+let vce_now = v(xdut.f_x2) - v(xdut.c2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2p_5 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2p)
+let vce_now = v(xdut.f_x2) - v(xdut.c2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2p_6 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2p)
+let vce_now = v(xdut.f_x2) - v(xdut.c2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2p_7 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2p)
+let vce_now = v(xdut.f_x2) - v(xdut.c2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2p_8 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2p)
+let vce_now = v(xdut.f_x2) - v(xdut.c2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2p_9 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2p)
+let vce_now = v(xdut.f_x2) - v(xdut.c2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2p_10 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2p)
+let vce_now = v(xdut.f_x2) - v(xdut.c2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2p_11 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2p)
+let vce_now = v(xdut.f_x2) - v(xdut.c2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2p_12 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2p)
+let vce_now = v(xdut.f_x2) - v(xdut.c2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2p_13 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2p)
+let vce_now = v(xdut.f_x2) - v(xdut.c2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2p_14 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2p)
+let vce_now = v(xdut.f_x2) - v(xdut.c2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2p_15 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2p)
+let vce_now = v(xdut.f_x2) - v(xdut.c2p)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2p_16 $&vce_hi $&vce_lo" >> vce.txt
@@ -3366,67 +3366,67 @@ let vce_now = v(xdut.e2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_cp2n_16 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2n)
+let vce_now = v(xdut.f_x2) - v(xdut.c2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2n_1 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2n)
+let vce_now = v(xdut.f_x2) - v(xdut.c2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2n_2 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2n)
+let vce_now = v(xdut.f_x2) - v(xdut.c2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2n_3 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2n)
+let vce_now = v(xdut.f_x2) - v(xdut.c2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2n_4 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2n)
+let vce_now = v(xdut.f_x2) - v(xdut.c2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2n_5 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2n)
+let vce_now = v(xdut.f_x2) - v(xdut.c2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2n_6 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2n)
+let vce_now = v(xdut.f_x2) - v(xdut.c2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2n_7 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2n)
+let vce_now = v(xdut.f_x2) - v(xdut.c2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2n_8 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2n)
+let vce_now = v(xdut.f_x2) - v(xdut.c2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2n_9 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2n)
+let vce_now = v(xdut.f_x2) - v(xdut.c2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2n_10 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2n)
+let vce_now = v(xdut.f_x2) - v(xdut.c2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2n_11 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2n)
+let vce_now = v(xdut.f_x2) - v(xdut.c2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2n_12 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2n)
+let vce_now = v(xdut.f_x2) - v(xdut.c2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2n_13 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2n)
+let vce_now = v(xdut.f_x2) - v(xdut.c2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2n_14 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2n)
+let vce_now = v(xdut.f_x2) - v(xdut.c2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2n_15 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xcore.f_x2) - v(xdut.c2n)
+let vce_now = v(xdut.f_x2) - v(xdut.c2n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xcore.xq_fx2n_16 $&vce_hi $&vce_lo" >> vce.txt

@@ -5,24 +5,24 @@
 * Self-heating of every npn13G2 is on unless a testbench sets hbt_selft=0.
 .param hbt_selft=1
 
-.subckt gyro_core vdd vss pd c1p c1n c2p c2n k_up k_un k_1p k_1n k_2p k_2n
-+ e_1p e_1n e_2p e_2n vbn0 vcn
+.subckt gyro_core vss c1p c1n c2p c2n k_up k_un k_1p k_1n k_2p k_2n
++ e_1p e_1n e_2p e_2n vbn0 f_u1 f_x1 f_x2
 
-* The capacitors were trimmed at tt for fc = 48.8 MHz, the centre of the
-* cutoff window, and for Q = 0.707 with 23 damping units and the excess
+* The capacitors are trimmed at tt for fc = 48.8 MHz, the centre of the
+* cutoff window, and for Q = 0.707 with 24 damping units and the excess
 * phase of the chains. Q goes with sqrt(C1/C2) over the damping and fc with
-* 1/sqrt(C1 C2), so x1 takes 27.9 um units and x2 27.735 um units. Their
-* size allows for the junction and wire loads of their nodes.
+* 1/sqrt(C1 C2). Every group holds a multiple of four units, so that the
+* + and - groups fill whole common-centroid quads in the layout.
 
 * ----------------------------------------------------------------------------
 * State x1, plus half
 * ----------------------------------------------------------------------------
 
 * capacitor, four cap_cmim units
-xc_1p_1      c1p       vss       cap_cmim w=27.9u l=27.9u
-xc_1p_2      c1p       vss       cap_cmim w=27.9u l=27.9u
-xc_1p_3      c1p       vss       cap_cmim w=27.9u l=27.9u
-xc_1p_4      c1p       vss       cap_cmim w=27.9u l=27.9u
+xc_1p_1      c1p       vss       cap_cmim w=28.555u l=28.555u
+xc_1p_2      c1p       vss       cap_cmim w=28.555u l=28.555u
+xc_1p_3      c1p       vss       cap_cmim w=28.555u l=28.555u
+xc_1p_4      c1p       vss       cap_cmim w=28.555u l=28.555u
 
 * copy into the chain
 xq_cp1p_1    e_1p      c1p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -78,7 +78,7 @@ xq_fx1p_14   f_x1      k_2n      c1p       vss       npn13G2 Nx=1 selft={hbt_sel
 xq_fx1p_15   f_x1      k_2n      c1p       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_fx1p_16   f_x1      k_2n      c1p       vss       npn13G2 Nx=1 selft={hbt_selft}
 
-* cross copy, round(16 c1) units
+* cross copy, 8 units for c1 = 0.5
 xq_cc1p_1    c1p       c1n       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_cc1p_2    c1p       c1n       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_cc1p_3    c1p       c1n       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -87,9 +87,8 @@ xq_cc1p_5    c1p       c1n       vss       vss       npn13G2 Nx=1 selft={hbt_sel
 xq_cc1p_6    c1p       c1n       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_cc1p_7    c1p       c1n       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_cc1p_8    c1p       c1n       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
-xq_cc1p_9    c1p       c1n       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 
-* damping sink, sqrt(2) I0 in vbn0 units
+* damping sink, 1.5 I0 in vbn0 units
 xq_dm1p_1    c1p       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_dm1p_2    c1p       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_dm1p_3    c1p       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -113,16 +112,17 @@ xq_dm1p_20   c1p       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_sel
 xq_dm1p_21   c1p       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_dm1p_22   c1p       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_dm1p_23   c1p       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_selft}
+xq_dm1p_24   c1p       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 
 * ----------------------------------------------------------------------------
 * State x1, minus half
 * ----------------------------------------------------------------------------
 
 * capacitor, four cap_cmim units
-xc_1n_1      c1n       vss       cap_cmim w=27.9u l=27.9u
-xc_1n_2      c1n       vss       cap_cmim w=27.9u l=27.9u
-xc_1n_3      c1n       vss       cap_cmim w=27.9u l=27.9u
-xc_1n_4      c1n       vss       cap_cmim w=27.9u l=27.9u
+xc_1n_1      c1n       vss       cap_cmim w=28.555u l=28.555u
+xc_1n_2      c1n       vss       cap_cmim w=28.555u l=28.555u
+xc_1n_3      c1n       vss       cap_cmim w=28.555u l=28.555u
+xc_1n_4      c1n       vss       cap_cmim w=28.555u l=28.555u
 
 * copy into the chain
 xq_cp1n_1    e_1n      c1n       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -178,7 +178,7 @@ xq_fx1n_14   f_x1      k_2p      c1n       vss       npn13G2 Nx=1 selft={hbt_sel
 xq_fx1n_15   f_x1      k_2p      c1n       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_fx1n_16   f_x1      k_2p      c1n       vss       npn13G2 Nx=1 selft={hbt_selft}
 
-* cross copy, round(16 c1) units
+* cross copy, 8 units for c1 = 0.5
 xq_cc1n_1    c1n       c1p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_cc1n_2    c1n       c1p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_cc1n_3    c1n       c1p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -187,9 +187,8 @@ xq_cc1n_5    c1n       c1p       vss       vss       npn13G2 Nx=1 selft={hbt_sel
 xq_cc1n_6    c1n       c1p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_cc1n_7    c1n       c1p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_cc1n_8    c1n       c1p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
-xq_cc1n_9    c1n       c1p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 
-* damping sink, sqrt(2) I0 in vbn0 units
+* damping sink, 1.5 I0 in vbn0 units
 xq_dm1n_1    c1n       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_dm1n_2    c1n       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_dm1n_3    c1n       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -213,16 +212,17 @@ xq_dm1n_20   c1n       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_sel
 xq_dm1n_21   c1n       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_dm1n_22   c1n       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_dm1n_23   c1n       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_selft}
+xq_dm1n_24   c1n       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 
 * ----------------------------------------------------------------------------
 * State x2, plus half
 * ----------------------------------------------------------------------------
 
 * capacitor, four cap_cmim units
-xc_2p_1      c2p       vss       cap_cmim w=27.735u l=27.735u
-xc_2p_2      c2p       vss       cap_cmim w=27.735u l=27.735u
-xc_2p_3      c2p       vss       cap_cmim w=27.735u l=27.735u
-xc_2p_4      c2p       vss       cap_cmim w=27.735u l=27.735u
+xc_2p_1      c2p       vss       cap_cmim w=27.105u l=27.105u
+xc_2p_2      c2p       vss       cap_cmim w=27.105u l=27.105u
+xc_2p_3      c2p       vss       cap_cmim w=27.105u l=27.105u
+xc_2p_4      c2p       vss       cap_cmim w=27.105u l=27.105u
 
 * copy into the chain
 xq_cp2p_1    e_2p      c2p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -283,10 +283,10 @@ xq_cc2p_16   c2p       c2n       vss       vss       npn13G2 Nx=1 selft={hbt_sel
 * ----------------------------------------------------------------------------
 
 * capacitor, four cap_cmim units
-xc_2n_1      c2n       vss       cap_cmim w=27.735u l=27.735u
-xc_2n_2      c2n       vss       cap_cmim w=27.735u l=27.735u
-xc_2n_3      c2n       vss       cap_cmim w=27.735u l=27.735u
-xc_2n_4      c2n       vss       cap_cmim w=27.735u l=27.735u
+xc_2n_1      c2n       vss       cap_cmim w=27.105u l=27.105u
+xc_2n_2      c2n       vss       cap_cmim w=27.105u l=27.105u
+xc_2n_3      c2n       vss       cap_cmim w=27.105u l=27.105u
+xc_2n_4      c2n       vss       cap_cmim w=27.105u l=27.105u
 
 * copy into the chain
 xq_cp2n_1    e_2n      c2n       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -341,27 +341,6 @@ xq_cc2n_13   c2n       c2p       vss       vss       npn13G2 Nx=1 selft={hbt_sel
 xq_cc2n_14   c2n       c2p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_cc2n_15   c2n       c2p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_cc2n_16   c2n       c2p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
-
-* ----------------------------------------------------------------------------
-* Follower cascodes
-* ----------------------------------------------------------------------------
-
-* Each cascode takes the followers of one kind from both halves, four
-* vcn replicas for 80 uA. Their signal currents cancel at the shared
-* collector, which keeps the Miller charge off the K nodes.
-xmn_u1       vdd       vcn       f_u1      vss       sg13_hv_nmos w=16u l=0.5u ng=4
-xmn_x1       vdd       vcn       f_x1      vss       sg13_hv_nmos w=16u l=0.5u ng=4
-xmn_x2       vdd       vcn       f_x2      vss       sg13_hv_nmos w=16u l=0.5u ng=4
-
-* ----------------------------------------------------------------------------
-* Power-down switches
-* ----------------------------------------------------------------------------
-
-* Small, because they only discharge idle capacitors.
-xmn_s1p      c1p       pd        vss       vss       sg13_hv_nmos w=1u l=0.45u ng=1
-xmn_s1n      c1n       pd        vss       vss       sg13_hv_nmos w=1u l=0.45u ng=1
-xmn_s2p      c2p       pd        vss       vss       sg13_hv_nmos w=1u l=0.45u ng=1
-xmn_s2n      c2n       pd        vss       vss       sg13_hv_nmos w=1u l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

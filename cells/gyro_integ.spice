@@ -6,6 +6,7 @@
 .param hbt_selft=1
 
 .subckt gyro_integ vdd vss pd pd_b k_p k_n e_p e_n vbp0 vcn vcn1
++ c_p c_n f_u1 f_x1 f_x2
 
 * Qd runs at 2 I0 on 32 units, which gives the VBE of 16 units at I0.
 * The phase lag of the chain is set by the transconductance of Qd
@@ -174,5 +175,21 @@ xmn_skp      k_p       pd        vss       vss       sg13_hv_nmos w=1u l=0.45u n
 xmn_sep      e_p       pd        vss       vss       sg13_hv_nmos w=1u l=0.45u ng=1
 xmn_skn      k_n       pd        vss       vss       sg13_hv_nmos w=1u l=0.45u ng=1
 xmn_sen      e_n       pd        vss       vss       sg13_hv_nmos w=1u l=0.45u ng=1
+
+* ----------------------------------------------------------------------------
+* Core follower cascodes and capacitor switches
+* ----------------------------------------------------------------------------
+
+* These sit outside the drawn gyro_core, which holds npn13G2 and cap_cmim
+* only. Each instance carries half of every follower cascode (two fingers
+* of the former four), so both instances stay identical and each follower
+* collector still sees w=16u ng=4 at 80 uA.
+xmn_fu1      vdd       vcn       f_u1      vss       sg13_hv_nmos w=8u l=0.5u ng=2
+xmn_fx1      vdd       vcn       f_x1      vss       sg13_hv_nmos w=8u l=0.5u ng=2
+xmn_fx2      vdd       vcn       f_x2      vss       sg13_hv_nmos w=8u l=0.5u ng=2
+
+* discharge this state's capacitors in sleep
+xmn_scp      c_p       pd        vss       vss       sg13_hv_nmos w=1u l=0.45u ng=1
+xmn_scn      c_n       pd        vss       vss       sg13_hv_nmos w=1u l=0.45u ng=1
 
 .ends

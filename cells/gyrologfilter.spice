@@ -22,10 +22,12 @@ xsplit     vdd vss pd pd_b ia ib kup kun vbp0 vbpq vcn vcn1  gyro_split
 * Integrators
 * ----------------------------------------------------------------------------
 
-xinteg1    vdd vss pd pd_b k1p k1n e1p e1n vbp0 vcn vcn1     gyro_integ
-xinteg2    vdd vss pd pd_b k2p k2n e2p e2n vbp0 vcn vcn1     gyro_integ
-xcore      vdd vss pd c1p c1n c2p c2n kup kun k1p k1n k2p k2n
-+          e1p e1n e2p e2n vbn0 vcn                          gyro_core
+xinteg1    vdd vss pd pd_b k1p k1n e1p e1n vbp0 vcn vcn1
++          c1p c1n f_u1 f_x1 f_x2                            gyro_integ
+xinteg2    vdd vss pd pd_b k2p k2n e2p e2n vbp0 vcn vcn1
++          c2p c2n f_u1 f_x1 f_x2                            gyro_integ
+xcore      vss c1p c1n c2p c2n kup kun k1p k1n k2p k2n
++          e1p e1n e2p e2n vbn0 f_u1 f_x1 f_x2               gyro_core
 
 * ----------------------------------------------------------------------------
 * Output
