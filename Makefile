@@ -4,13 +4,15 @@
 
 PYTHON ?= python3
 CONFIG  = signoff/gyrologfilter.toml
+CORE    = signoff/gyro_core.toml
 
-.PHONY: test sim probes blocks sensitivity samples tables
+.PHONY: test sim probes blocks sensitivity samples tables layout layout-plot
 
-# unit tests, whole sign-off, then the open items
+# unit tests, both sign-off configurations, then the open items
 test:
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run $(CORE)
 	cat signoff/pending
 
 # whole filter at the typical corner, then the response plots
@@ -40,3 +42,13 @@ samples:
 
 tables:
 	$(PYTHON) tables/sweep.py
+
+# gyro_core GDS from its script, its extraction with the self-heating
+# switch put back, then its picture
+layout:
+	$(PYTHON) layout/gyro_core.py build/gds/gyro_core.gds
+	signoff extract $(CORE) gyro_core -D pex=
+	$(PYTHON) layout/selft.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py

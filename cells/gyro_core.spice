@@ -19,10 +19,10 @@
 * ----------------------------------------------------------------------------
 
 * capacitor, four cap_cmim units
-xc_1p_1      c1p       vss       cap_cmim w=28.555u l=28.555u
-xc_1p_2      c1p       vss       cap_cmim w=28.555u l=28.555u
-xc_1p_3      c1p       vss       cap_cmim w=28.555u l=28.555u
-xc_1p_4      c1p       vss       cap_cmim w=28.555u l=28.555u
+xc_1p_1      c1p       vss       cap_cmim w=26.97u l=26.97u
+xc_1p_2      c1p       vss       cap_cmim w=26.97u l=26.97u
+xc_1p_3      c1p       vss       cap_cmim w=26.97u l=26.97u
+xc_1p_4      c1p       vss       cap_cmim w=26.97u l=26.97u
 
 * copy into the chain
 xq_cp1p_1    e_1p      c1p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -119,10 +119,10 @@ xq_dm1p_24   c1p       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_sel
 * ----------------------------------------------------------------------------
 
 * capacitor, four cap_cmim units
-xc_1n_1      c1n       vss       cap_cmim w=28.555u l=28.555u
-xc_1n_2      c1n       vss       cap_cmim w=28.555u l=28.555u
-xc_1n_3      c1n       vss       cap_cmim w=28.555u l=28.555u
-xc_1n_4      c1n       vss       cap_cmim w=28.555u l=28.555u
+xc_1n_1      c1n       vss       cap_cmim w=26.97u l=26.97u
+xc_1n_2      c1n       vss       cap_cmim w=26.97u l=26.97u
+xc_1n_3      c1n       vss       cap_cmim w=26.97u l=26.97u
+xc_1n_4      c1n       vss       cap_cmim w=26.97u l=26.97u
 
 * copy into the chain
 xq_cp1n_1    e_1n      c1n       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -219,10 +219,10 @@ xq_dm1n_24   c1n       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_sel
 * ----------------------------------------------------------------------------
 
 * capacitor, four cap_cmim units
-xc_2p_1      c2p       vss       cap_cmim w=27.105u l=27.105u
-xc_2p_2      c2p       vss       cap_cmim w=27.105u l=27.105u
-xc_2p_3      c2p       vss       cap_cmim w=27.105u l=27.105u
-xc_2p_4      c2p       vss       cap_cmim w=27.105u l=27.105u
+xc_2p_1      c2p       vss       cap_cmim w=26.0u l=26.0u
+xc_2p_2      c2p       vss       cap_cmim w=26.0u l=26.0u
+xc_2p_3      c2p       vss       cap_cmim w=26.0u l=26.0u
+xc_2p_4      c2p       vss       cap_cmim w=26.0u l=26.0u
 
 * copy into the chain
 xq_cp2p_1    e_2p      c2p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -283,10 +283,10 @@ xq_cc2p_16   c2p       c2n       vss       vss       npn13G2 Nx=1 selft={hbt_sel
 * ----------------------------------------------------------------------------
 
 * capacitor, four cap_cmim units
-xc_2n_1      c2n       vss       cap_cmim w=27.105u l=27.105u
-xc_2n_2      c2n       vss       cap_cmim w=27.105u l=27.105u
-xc_2n_3      c2n       vss       cap_cmim w=27.105u l=27.105u
-xc_2n_4      c2n       vss       cap_cmim w=27.105u l=27.105u
+xc_2n_1      c2n       vss       cap_cmim w=26.0u l=26.0u
+xc_2n_2      c2n       vss       cap_cmim w=26.0u l=26.0u
+xc_2n_3      c2n       vss       cap_cmim w=26.0u l=26.0u
+xc_2n_4      c2n       vss       cap_cmim w=26.0u l=26.0u
 
 * copy into the chain
 xq_cp2n_1    e_2n      c2n       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -341,24 +341,5 @@ xq_cc2n_13   c2n       c2p       vss       vss       npn13G2 Nx=1 selft={hbt_sel
 xq_cc2n_14   c2n       c2p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_cc2n_15   c2n       c2p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
 xq_cc2n_16   c2n       c2p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-cw_c1p       c1p       vss       10f
-cw_c1n       c1n       vss       10f
-cw_c2p       c2p       vss       10f
-cw_c2n       c2n       vss       10f
-cw_k_up      k_up      vss       5f
-cw_k_un      k_un      vss       5f
-cw_k_1p      k_1p      vss       5f
-cw_k_1n      k_1n      vss       5f
-cw_k_2p      k_2p      vss       5f
-cw_k_2n      k_2n      vss       5f
-cw_e_1p      e_1p      vss       5f
-cw_e_1n      e_1n      vss       5f
-cw_e_2p      e_2p      vss       5f
-cw_e_2n      e_2n      vss       5f
 
 .ends
