@@ -193,16 +193,42 @@ def side_nets(row, index, upward):
     return nets
 
 
+def partner(net):
+    """The same net of the other half, or None."""
+    if re.fullmatch(r"(c[12]|k_u|k_[12]|e_[12])[pn]", net):
+        return net[:-1] + ("n" if net.endswith("p") else "p")
+    return None
+
+
 def track_order(nets):
-    quiet = sorted(n for n in nets if n in QUIET)
-    busy = sorted(n for n in nets if n not in QUIET)
-    order = []
+    """Tracks of a channel, mirrored so that both halves see alike neighbours.
+
+    The + halves' nets fill the left, the - halves' the right in mirror
+    order, and nets of neither half sit in the middle. On each side the
+    chain nodes alternate with quiet nets.
+    """
+    pairs = sorted(n for n in nets if partner(n) in nets and n.endswith("p"))
+    singles = sorted(n for n in nets if partner(n) not in nets)
+    quiet = [n for n in pairs if n in QUIET]
+    busy = [n for n in pairs if n not in QUIET]
+    left = []
     while quiet or busy:
-        if quiet:
-            order.append(quiet.pop(0))
         if busy:
-            order.append(busy.pop(0))
-    return order
+            left.append(busy.pop(0))
+        if quiet:
+            left.append(quiet.pop(0))
+    return left + singles + [partner(n) for n in reversed(left)]
+
+
+def strap_order(nets):
+    """Straps of the chain nodes, each pair around one quiet net."""
+    pairs = sorted(n for n in nets if partner(n) in nets and n.endswith("p"))
+    singles = sorted(n for n in nets if partner(n) not in nets)
+    order = []
+    for net in pairs:
+        order += [net] + singles[:1] + [partner(net)]
+        singles = singles[1:]
+    return order + singles
 
 
 def channel_nets(rows):
@@ -342,7 +368,7 @@ def draw_capacitors(top, x_start, y_mid, strap_x, sides, spans):
         spans["vss"] = [min(low, row_mid - LINK / 2), max(high, row_mid + LINK / 2)]
 
         # TopMetal2 straps over the row, one for each net in it
-        nets = ["vss"] if row in (0, 5) else ["vss", "c1p", "c1n", "c2p", "c2n"]
+        nets = ["vss"] if row in (0, 5) else ["c1p", "c2p", "vss", "c2n", "c1n"]
         first_y = row_mid - (len(nets) - 1) * TM2_PITCH / 2
         for k, net in enumerate(nets):
             y = first_y + k * TM2_PITCH
@@ -405,7 +431,7 @@ def build(output=OUTPUT):
     columns = max(len(row) for row in rows)
     zone = (columns - 1) * COLUMN_PITCH + NPN_RIGHT + 3.0
     capacitors = ["c1p", "c1n", "c2p", "c2n", "vss"]
-    order = track_order([net for net in PORTS if net not in capacitors])
+    order = strap_order([net for net in PORTS if net not in capacitors])
     order += capacitors
     strap_x = {net: zone + STRAP_PITCH * k for k, net in enumerate(order)}
 

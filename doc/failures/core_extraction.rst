@@ -16,22 +16,27 @@ temp=27``). The same bench at ss_cold found no operating point.
 
 The schematic carried 10 fF of estimated wiring on each capacitor node and
 13 fF on each chain node. Magic found far more, as the following table
-shows for the layout that was finally trimmed.
+shows for the first layout that was trimmed and for the final one.
 
-============================  =============  ====================
-Net                           Estimated      Extracted (total)
-============================  =============  ====================
-c1p, c1n                      10 fF          about 430 fF
-c2p, c2n                      10 fF          about 360 fF
-k nodes                       13 fF          45 to 77 fF
-e nodes                       13 fF          54 to 57 fF
-============================  =============  ====================
+==========  =========  ==============  ==============
+Net         Estimated  First layout    Final layout
+==========  =========  ==============  ==============
+c1p, c1n    10 fF      428 and 410 fF  422 and 425 fF
+c2p, c2n    10 fF      357 and 321 fF  367 and 380 fF
+k nodes     13 fF      45 to 77 fF     43 to 78 fF
+e nodes     13 fF      54 to 57 fF     44 to 51 fF
+==========  =========  ==============  ==============
 
-About 96 fF of the C1 figure lies between c1p and c1n, where the TopMetal2
-straps of the two halves run side by side over the array. The chain node
-loads raised integrator 2's excess phase at 50 MHz from 1.66 to 2.11
-degrees. A first placement with full-height straps and chain groups far from
-them had up to 190 fF on the k nodes, and was changed before any trim.
+In the first layout about 96 fF of the C1 figure lay between c1p and c1n,
+where the TopMetal2 straps of the two halves ran side by side, and the
+tracks of a channel were in alphabetical order, so a + net and its - net
+had different neighbours. Integrator 2's excess phase at 50 MHz rose from
+1.66 degrees on the schematic to 2.11. The final layout mirrors the tracks
+of every channel and the TopMetal2 straps about their middle, so that each
+net of one half has the same neighbours as its partner, and puts a quiet
+net between chain nodes. Its excess phase at 50 MHz is 1.29 degrees at tt.
+A placement before either, with full-height straps and chain groups far
+from them, had up to 190 fF on the k nodes.
 
 Magic's netlist has no selft={hbt_selft} on its npn13G2 devices, so the
 drawn core ran with the kit's self-heating while every schematic block had
@@ -53,7 +58,7 @@ hbt_selft wins.
 The capacitors were trimmed again on the extracted core. The following table
 gives every attempt, each from one ac run at tt and 27 C. The first three
 rows are on the schematic with its estimated wiring, the others on the
-extracted core.
+extracted core, first layout and then final layout.
 
 =======  =======  =========================  ========  =======
 C1 (um)  C2 (um)  Netlist                    f3db MHz  Q
@@ -67,20 +72,22 @@ C1 (um)  C2 (um)  Netlist                    f3db MHz  Q
 27.04    25.97    extracted, self-heating    48.806    0.7070
 27.04    25.97    extracted                  48.905    0.7094
 26.97    26.0     extracted                  48.810    0.7071
+26.97    26.0     extracted, final layout    48.748    0.7019
+27.175   25.985   extracted, final layout    48.785    0.7070
 =======  =======  =========================  ========  =======
 
-The following table gives the last trim at the three corners, at each
-corner's own temperature (``signoff sim signoff/gyrologfilter.toml ac
---corner C --samples 0 --at temp=T``, extracted core).
+On the first layout the trim gave 41.442 MHz (Q 0.7046) at ss_cold and
+58.210 MHz (Q 0.7102) at ff_hot. The following table gives the final
+layout at the three corners, from ``signoff run signoff/gyro_core.toml``.
 
 =========  ========  =======  ===================
 Corner     f3db MHz  Q        excess2 at 50 MHz
 =========  ========  =======  ===================
-tt         48.810    0.7071   2.16 deg
-ss_cold    41.442    0.7046   2.42 deg
-ff_hot     58.210    0.7102   1.95 deg
+tt         48.785    0.7070   1.29 deg
+ss_cold    41.479    0.7057   1.54 deg
+ff_hot     58.071    0.7086   1.09 deg
 =========  ========  =======  ===================
 
-The fast over slow ratio fell from 1.425 on the schematic to 1.405, because
-the wiring does not follow the MIM corner. The crossings of the
-temperature range were not run on the extracted core.
+The fast over slow ratio fell from 1.425 on the schematic to 1.400, because
+the wiring does not follow the MIM corner. The crossings of the temperature
+range and the mismatch samples were not run on the extracted core.
