@@ -312,9 +312,7 @@ def draw_transistors(top, npn, ptap, strap_x):
             low, high = spans.get(net, [y, y])
             spans[net] = [min(low, y), max(high, y)]
 
-    columns = max(column for row in rows for column, _, _ in row) + 1
-    width = (columns - 1) * COLUMN_PITCH + NPN_RIGHT
-    return width, height, spans
+    return height, spans
 
 
 def note(reach, net, x):
@@ -388,7 +386,6 @@ def draw_capacitors(top, x_start, y_mid, strap_x, sides, spans):
                 for v in range(count):
                     x = cx - (count - 1) * TV2_PITCH / 2 + v * TV2_PITCH
                     square(top, TOPVIA2, x, y, TV2_SIZE)
-    return x_grid + size, y_grid, y_grid + size
 
 
 def unit(cell, cx, cy, side):
@@ -435,7 +432,7 @@ def build(output=OUTPUT):
     order += capacitors
     strap_x = {net: zone + STRAP_PITCH * k for k, net in enumerate(order)}
 
-    _, height, spans = draw_transistors(top, npn, ptap, strap_x)
+    height, spans = draw_transistors(top, npn, ptap, strap_x)
     draw_capacitors(top, strap_x["vss"] + 6.0, height / 2, strap_x, sides,
                     spans)
 
