@@ -91,3 +91,22 @@ ff_hot     58.071    0.7086   1.09 deg
 The fast over slow ratio fell from 1.425 on the schematic to 1.400, because
 the wiring does not follow the MIM corner. The crossings of the temperature
 range and the mismatch samples were not run on the extracted core.
+
+The other benches were run once at tt on the schematic after the unit
+counts changed and once on the final extracted core, with vcm_in 1.35 V
+where the row asks for it. The following table compares them.
+
+==========================  ==========  ==============
+Figure                      Schematic   Extracted core
+==========================  ==========  ==============
+pulse error_pct             2.99        3.31
+pulse fit_error_pct         1.38        1.91
+tone thd_dbc                -50.63      -50.13
+tone vce_max_v              1.193       1.193
+tone thd_mismatch_dbc       -29.68      -31.58
+wake settle_ns              89.0        89.3
+wake vce_max_v              1.284       1.303
+==========================  ==========  ==============
+
+The wake bench's VCE record held all 256 npn13G2 devices of the extracted
+core, because every net of gyro_core is a port.
