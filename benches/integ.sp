@@ -21,10 +21,12 @@ vint         vdd       vdd_int   0
 
 xenable      vdd 0 en pd pd_b gyro_enable
 xref         vdd 0 pd pd_b vbp0 vbpq vbn0 vbnq vcn vcn1 gyro_ptat
-xint1        vdd_int 0 pd pd_b k_1p k_1n e_1p e_1n vbp0 vcn vcn1 gyro_integ
-xint2        vdd_int 0 pd pd_b k_2p k_2n e_2p e_2n vbp0 vcn vcn1 gyro_integ
-xcore        vdd_int 0 pd c1p c1n c2p c2n k_up k_un k_1p k_1n k_2p k_2n
-+            e_1p e_1n e_2p e_2n vbn0 vcn gyro_core
+xint1        vdd_int 0 pd pd_b k_1p k_1n e_1p e_1n vbp0 vcn vcn1
++            c1p c1n f_u1 f_x1 f_x2 gyro_integ
+xint2        vdd_int 0 pd pd_b k_2p k_2n e_2p e_2n vbp0 vcn vcn1
++            c2p c2n f_u1 f_x1 f_x2 gyro_integ
+xcore        0 c1p c1n c2p c2n k_up k_un k_1p k_1n k_2p k_2n
++            e_1p e_1n e_2p e_2n vbn0 f_u1 f_x1 f_x2 gyro_core
 
 * ----------------------------------------------------------------------------
 * Input pair
@@ -106,7 +108,8 @@ xq_cun15     e_un      s_un      0         0         npn13G2 Nx=1
 xq_cun16     e_un      s_un      0         0         npn13G2 Nx=1
 
 * input chains, K(u+) and K(u-)
-xintu        vdd 0 pd pd_b k_up k_un e_up e_un vbp0 vcn vcn1 gyro_integ
+xintu        vdd 0 pd pd_b k_up k_un e_up e_un vbp0 vcn vcn1
++            0 0 vdd vdd vdd gyro_integ
 
 * ----------------------------------------------------------------------------
 * Readout of x2
@@ -162,7 +165,7 @@ set num_threads=1
 save v(uin) v(temp_c) v(s_up) v(s_un) i(vrp) i(vrn) i(vint) v(c1p) v(c1n) v(c2p) v(c2n)
 + v(k_1p) v(k_2p) v(e_1p) v(e_1n) v(e_2p) v(e_2n) v(e_up) v(e_un)
 + v(xint1.d_p) v(xint1.d_n) v(xint2.d_p) v(xint2.d_n) v(xintu.d_p) v(xintu.d_n)
-+ v(xint1.f_k) v(xint2.f_k) v(xintu.f_k) v(xcore.f_u1) v(xcore.f_x1) v(xcore.f_x2)
++ v(xint1.f_k) v(xint2.f_k) v(xintu.f_k) v(f_u1) v(f_x1) v(f_x2)
 
 * rest point
 op
@@ -205,7 +208,7 @@ wrdata integ_tone.txt y x2p x2n v(c1p) v(c1n) v(c2p) v(c2n)
 + v(xint1.d_p) v(xint1.d_n) v(xint2.d_p) v(xint2.d_n) v(xintu.d_p) v(xintu.d_n)
 + v(xint1.f_k) v(xint1.f_k) v(xint2.f_k) v(xint2.f_k) v(xintu.f_k) v(xintu.f_k)
 + v(e_1p) v(e_1n) v(e_2p) v(e_2n) v(e_up) v(e_un)
-+ v(xcore.f_u1) v(xcore.f_x1) v(xcore.f_u1) v(xcore.f_x1) v(xcore.f_x2) v(xcore.f_x2)
++ v(f_u1) v(f_x1) v(f_u1) v(f_x1) v(f_x2) v(f_x2)
 + v(c1p) v(c1p) v(c1n) v(c1n) v(c2p) v(c2n)
 .endc
 

@@ -47,7 +47,7 @@ def chain_fixture(state_current):
     return "\n".join([
         "xenable vdd 0 vdd pd pd_b gyro_enable",
         "xreference vdd 0 pd pd_b vbp0 vbpq vbn0 vbnq vcn vcn1 gyro_ptat",
-        "xchain vdd 0 pd pd_b kp kn ep en vbp0 vcn vcn1 gyro_integ",
+        "xchain vdd 0 pd pd_b kp kn ep en vbp0 vcn vcn1 0 0 vdd vdd vdd gyro_integ",
         f"ibias vdd state {state_current}",
         units("xq_state", 16, "state state 0 0"),
         units("xq_copyp", 16, "ep state 0 0"),
