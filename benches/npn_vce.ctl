@@ -10,35 +10,35 @@ let vce_now = v(xdut.xreference.cg_s)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xreference.xq_cg2 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xreference.core_b) - v(xdut.xreference.core_x)
+let vce_now = v(xdut.xreference.core_b)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xreference.xq_d1 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xreference.core_b) - v(xdut.xreference.core_x)
+let vce_now = v(xdut.xreference.core_b)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xreference.xq_d2 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xreference.core_b) - v(xdut.xreference.core_x)
+let vce_now = v(xdut.xreference.core_b)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xreference.xq_d3 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xreference.core_b) - v(xdut.xreference.core_x)
+let vce_now = v(xdut.xreference.core_b)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xreference.xq_d4 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xreference.core_b) - v(xdut.xreference.core_x)
+let vce_now = v(xdut.xreference.core_b)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xreference.xq_d5 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xreference.core_b) - v(xdut.xreference.core_x)
+let vce_now = v(xdut.xreference.core_b)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xreference.xq_d6 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xreference.core_b) - v(xdut.xreference.core_x)
+let vce_now = v(xdut.xreference.core_b)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xreference.xq_d7 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xreference.core_b) - v(xdut.xreference.core_x)
+let vce_now = v(xdut.xreference.core_b)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xreference.xq_d8 $&vce_hi $&vce_lo" >> vce.txt
@@ -306,14 +306,6 @@ let vce_now = v(xdut.xreference.su_c)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xreference.xq_su2 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xreference.su_c)
-let vce_hi = vecmax(vce_now)
-let vce_lo = vecmin(vce_now)
-echo "xdut.xreference.xq_su3 $&vce_hi $&vce_lo" >> vce.txt
-let vce_now = v(xdut.xreference.su_c)
-let vce_hi = vecmax(vce_now)
-let vce_lo = vecmin(vce_now)
-echo "xdut.xreference.xq_su4 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.xreference.qp_c)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
@@ -410,6 +402,70 @@ let vce_now = v(xdut.vbn0)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xreference.xq_nl8 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl9 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl10 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl11 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl12 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl13 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl14 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl15 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl16 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl17 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl18 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl19 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl20 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl21 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl22 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl23 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl24 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.xreference.g2_s) - v(xdut.xreference.g2_m)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)

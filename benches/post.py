@@ -33,6 +33,8 @@ NF              = 1.018         # emission coefficient of npn13G2 at 27 C
 NF_TC           = 1.5e-4        # its temperature coefficient, 1/K
 EXCESS_HZ       = 50e6          # where an integrator's excess phase is read
 LEAK_HZ         = 1e6           # where its loss is read
+PROBE_UNITS     = 4             # I0 and C in units of the ac bench's probes
+CAP_READ_HZ     = 1e6           # where the capacitor probe is read
 
 
 def thermal_voltage(celsius):
@@ -186,9 +188,58 @@ def integrator_excess(freq, ratio, at_hz=EXCESS_HZ, low_hz=LEAK_HZ):
     return float(np.degrees(phi)), float(leak_hz)
 
 
+def probe_capacitance(freq, current, at_hz=CAP_READ_HZ):
+    """Capacitance from the AC current of a 1 V source across it.
+
+    The current is the source's own, which flows out of the capacitor into
+    the + terminal, so it reads -j w C.
+    """
+    freq = measure._frequency_axis(freq)
+    current = measure._matched(freq, current, "current", complex_ok=True)
+    if not freq[0] <= at_hz <= freq[-1]:
+        raise MeasureError(f"sweep does not hold {at_hz:.3g} Hz")
+    susceptance = -float(np.interp(np.log(at_hz), np.log(freq), current.imag))
+    if susceptance <= 0:
+        raise MeasureError("capacitor probe draws no capacitive current")
+    return susceptance / (2 * np.pi * at_hz)
+
+
+def fc_normalised(f3db_hz, current, capacitance, celsius):
+    """fc over I0/(2 pi C VT), with VT = kT/q and I0 and C of one probe unit.
+
+    The loops cancel the emission coefficient of their own junctions, so
+    with exact coefficients this reads 1 and any drift over temperature is
+    the loops' effective n VT against kT/q.
+    """
+    if current <= 0 or capacitance <= 0:
+        raise MeasureError("I0 and C must be positive")
+    kelvin = float(celsius) + 273.15
+    return f3db_hz * 2 * np.pi * capacitance * BOLTZMANN_Q * kelvin / current
+
+
+def probe_figures(folder, f3db_hz, celsius):
+    unit = measure.read_wrdata(folder / "unit.txt")
+    if unit.shape != (1, 2):
+        raise MeasureError(f"unit.txt holds {unit.shape[0]} rows of "
+                           f"{unit.shape[1]} columns, one (index, current) "
+                           f"row expected")
+    current = float(unit[0, 1])
+    if current <= 0:
+        raise MeasureError("no current in the I0 probe")
+    freq, (real, imag) = pairs(measure.read_wrdata(folder / "cunit.txt"), 2)
+    capacitance = probe_capacitance(freq, real + 1j * imag)
+    return {"i0_ua": PROBE_UNITS * current * 1e6,
+            "c_pf": PROBE_UNITS * capacitance * 1e12,
+            "fc_norm": fc_normalised(f3db_hz, current, capacitance, celsius)}
+
+
 def ac(folder):
+    celsius = os.environ.get("SIGNOFF_TEMP")
+    if celsius is None:
+        raise MeasureError("SIGNOFF_TEMP is not set")
     freq, response = complex_response(measure.read_wrdata(folder / "ac.txt"))
     figures = ac_figures(freq, response)
+    figures.update(probe_figures(folder, figures["f3db_mhz"] * 1e6, celsius))
     # integrator 2 alone: x1 over x2, both read as capacitor voltages
     states_freq, (r1, i1, r2, i2) = pairs(
         measure.read_wrdata(folder / "states.txt"), 4)

@@ -42,7 +42,7 @@ btemp   tkel   0      v = temper + 273.15
 
 .control
 set num_threads=1
-save i(vunit) i(vrbare) tkel v(vbn0) v(vbnq) v(xref.c1_s) v(xref.cg_s) v(xref.cn_m) v(xref.cn_s) v(xref.core_b) v(xref.core_c) v(xref.core_e) v(xref.core_x) v(xref.g2_m) v(xref.g2_s) v(xref.n0_h) v(xref.n0_s) v(xref.nq_h) v(xref.nq_s) v(xref.qp_c) v(xref.su_c) v(xref.vbe_b) v(xref.vbe_m) v(xref.vf_h)
+save i(vunit) i(vrbare) tkel v(vbn0) v(vbnq) v(xref.c1_s) v(xref.cg_s) v(xref.cn_m) v(xref.cn_s) v(xref.core_b) v(xref.core_c) v(xref.core_e) v(xref.g2_m) v(xref.g2_s) v(xref.n0_h) v(xref.n0_s) v(xref.nq_h) v(xref.nq_s) v(xref.qp_c) v(xref.su_c) v(xref.vbe_b) v(xref.vbe_m) v(xref.vf_h)
 run
 
 * reference current
@@ -50,10 +50,12 @@ let iref = i(vunit)
 let iref_ua = iref[length(iref) - 1] * 1e6
 echo "iref_ua = $&iref_ua"
 
-* PTAT accuracy
+* I0 R/T against tt
 * i0rt_tt is the P unit current times R over T (uA ohm/K), measured with
-* this bench at tt, 3.3 V and 27 C.
-let i0rt_tt = 58.992
+* this bench at tt, 3.3 V and 27 C. The reference tilts I0 R/T up with
+* temperature on purpose, so this figure reads about 0.98 at -40 C and
+* 1.02 at 125 C.
+let i0rt_tt = 58.739
 let rbare = -0.055 / i(vrbare)
 let tk = v(tkel)
 let i0rt = iref_ua * rbare[length(rbare) - 1] / tk[length(tk) - 1]
@@ -63,7 +65,7 @@ echo "i0rt_rel = $&i0rt_rel"
 * largest VCE at the end of the record
 let vce_w = v(xref.cg_s)
 let vce_0 = vce_w[length(vce_w) - 1]
-let vce_w = v(xref.core_b) - v(xref.core_x)
+let vce_w = v(xref.core_b)
 let vce_1 = vce_w[length(vce_w) - 1]
 let vce_w = v(xref.core_c) - v(xref.core_e)
 let vce_2 = vce_w[length(vce_w) - 1]

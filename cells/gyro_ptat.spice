@@ -40,14 +40,14 @@ xc_cg    core_g   vss                        cap_cmim w=8u l=8u
 * delta VBE pair, 8 to 64 units
 * Eight units on the diode side keep its ohmic drop near 0.15 mV, because
 * the emitter resistance of npn13G2 moves by a quarter between HBT corners.
-xq_d1    core_b   core_b   core_x   vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_d2    core_b   core_b   core_x   vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_d3    core_b   core_b   core_x   vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_d4    core_b   core_b   core_x   vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_d5    core_b   core_b   core_x   vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_d6    core_b   core_b   core_x   vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_d7    core_b   core_b   core_x   vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_d8    core_b   core_b   core_x   vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1    core_b   core_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2    core_b   core_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d3    core_b   core_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d4    core_b   core_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d5    core_b   core_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d6    core_b   core_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d7    core_b   core_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d8    core_b   core_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_r01   core_c   core_b   core_e   vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_r02   core_c   core_b   core_e   vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_r03   core_c   core_b   core_e   vss      npn13G2 Nx=1 selft={hbt_selft}
@@ -113,23 +113,24 @@ xq_r62   core_c   core_b   core_e   vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_r63   core_c   core_b   core_e   vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_r64   core_c   core_b   core_e   vss      npn13G2 Nx=1 selft={hbt_selft}
 
-* PTAT resistor
-* Sized for 40 uA at 27 C with the nf offset below. Wide for matching.
-xr_ptat  core_e   vss      vss               rppd w=2u l=13.4u
-
-* nf offset
-* The emission coefficient of npn13G2 rises by 0.015 %/K, so delta VBE grows
-* faster than T. A flat P unit drives 3.1 mV into these resistors under the
-* diode side, which puts I0 R/T at slow cold and at fast hot both about
-* 0.4 % above tt. The six resistors share the PTAT resistor's width and head,
-* so the offset and the part of R they take track it at every resistor corner.
-xmp_nx   core_x   vbpq     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
-xr_nx1   core_x   vss      vss               rppd w=2u l=14.2u
-xr_nx2   core_x   vss      vss               rppd w=2u l=14.2u
-xr_nx3   core_x   vss      vss               rppd w=2u l=14.2u
-xr_nx4   core_x   vss      vss               rppd w=2u l=14.2u
-xr_nx5   core_x   vss      vss               rppd w=2u l=14.2u
-xr_nx6   core_x   vss      vss               rppd w=2u l=14.2u
+* PTAT resistor and offset
+* One flat P unit drives about 1.8 mV into the foot of the PTAT resistor,
+* which subtracts from delta VBE and tilts I0 R/T up with temperature. That
+* tilt cancels the rise of rppd (+170 ppm/K) and the fall of the loops' own
+* fc/(I0/(2 pi C VT)). The foot is ten rppd of the resistor's own shape,
+* so the offset and both parts of R track at every resistor corner.
+xr_ptat  core_e   core_s   vss               rppd w=2u l=8.74u
+xr_s1    core_s   vss      vss               rppd w=2u l=13.4u
+xr_s2    core_s   vss      vss               rppd w=2u l=13.4u
+xr_s3    core_s   vss      vss               rppd w=2u l=13.4u
+xr_s4    core_s   vss      vss               rppd w=2u l=13.4u
+xr_s5    core_s   vss      vss               rppd w=2u l=13.4u
+xr_s6    core_s   vss      vss               rppd w=2u l=13.4u
+xr_s7    core_s   vss      vss               rppd w=2u l=13.4u
+xr_s8    core_s   vss      vss               rppd w=2u l=13.4u
+xr_s9    core_s   vss      vss               rppd w=2u l=13.4u
+xr_s10   core_s   vss      vss               rppd w=2u l=13.4u
+xmp_nx   core_s   vbpq     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -138,17 +139,18 @@ xr_nx6   core_x   vss      vss               rppd w=2u l=14.2u
 * A weak pull-up raises the kick gate while the core is idle, and the core
 * current pulls it back down through the detector. No capacitor is used, so
 * the kick repeats at every wake and during every supply ramp.
-* long and narrow, about 3 uA against the 20 uA detector
-xmp_su   su_g     pd       vdd      vdd      sg13_hv_pmos w=0.5u l=8u ng=1
-* detector, half the diode side
+* long and narrow, about 2 uA against the 10 uA detector
+xmp_su   su_g     pd       vdd      vdd      sg13_hv_pmos w=0.5u l=12u ng=1
+* detector, a quarter of the diode side
+* The detector saturates once the kick is off, and its base current is
+* taken from the diode side. Two units and a weak pull-up keep that error
+* under 0.2 % of I0 at 125 C, where four had given 0.4 %.
 * It senses through a cascode on core_g, so it releases the kick only once
 * the ratio side conducts too. Sensing the diode side alone let the kick
 * cycle on a slow ramp while the ratio side was still starved.
 xmn_sd   su_g     core_g   su_c     vss      sg13_hv_nmos w=1u l=0.5u ng=1
 xq_su1   su_c     core_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_su2   su_c     core_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_su3   su_c     core_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_su4   su_c     core_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 * kick, small to limit the start-up surge
 xmn_su   vbp0     su_g     vss      vss      sg13_hv_nmos w=1u l=1u ng=1
 
@@ -206,8 +208,11 @@ xq_nr7   n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nr8   n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * beta helper
-* Eight diode units load the emitter with 20 uA that tracks the line. The
-* collector returns to vdd through a cascode on two VBE.
+* Twenty-four diode units load the emitter with 60 uA that tracks the line.
+* The helper's base current, three times what eight units would draw, takes
+* about 3/beta from the N units, so the damping sinks fall where beta is low
+* and hold Q level from fast to slow HBTs. The collector returns to vdd
+* through a cascode on two VBE.
 xmn_nh   vdd      core_g2  n0_h     vss      sg13_hv_nmos w=8u l=0.5u ng=2
 xq_nf    n0_h     n0_c     vbn0     vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nl1   vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
@@ -218,6 +223,22 @@ xq_nl5   vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nl6   vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nl7   vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nl8   vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_nl9   vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_nl10  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_nl11  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_nl12  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_nl13  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_nl14  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_nl15  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_nl16  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_nl17  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_nl18  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_nl19  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_nl20  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_nl21  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_nl22  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_nl23  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_nl24  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * helper cascode gate, two VBE
 * Taken from vbp0, since a gate from the flat side would wait for vbn0.

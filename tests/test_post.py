@@ -107,6 +107,78 @@ def test_ac_figures_butterworth():
     assert figures["gain_dc"] == pytest.approx(0.08, rel=1e-3)
 
 
+# ----------------------------------------------------------------------------
+# I0 and capacitor probes
+# ----------------------------------------------------------------------------
+
+def capacitor_current(freq, capacitance):
+    return 1e-12 - 2j * np.pi * freq * capacitance
+
+
+def test_probe_capacitance_known_answer():
+    freq = np.logspace(5, 10, 201)
+    assert post.probe_capacitance(freq, capacitor_current(freq, 1.17e-12)) == \
+        pytest.approx(1.17e-12, rel=1e-6)
+
+
+def test_probe_capacitance_refuses():
+    freq = np.logspace(5, 10, 201)
+    with pytest.raises(MeasureError):           # current of the wrong sign
+        post.probe_capacitance(freq, np.conj(capacitor_current(freq, 1e-12)))
+    with pytest.raises(MeasureError):           # sweep starts above the read point
+        post.probe_capacitance(freq[41:], capacitor_current(freq[41:], 1e-12))
+    with pytest.raises(MeasureError):
+        post.probe_capacitance(freq, np.full(freq.size, np.nan))
+
+
+def test_fc_normalised_known_answer():
+    current, capacitance = 10e-6, 1.17e-12
+    for celsius in (-40, 27, 125):
+        vt = post.BOLTZMANN_Q * (celsius + 273.15)
+        ideal = current / (2 * np.pi * capacitance * vt)
+        assert post.fc_normalised(ideal, current, capacitance, celsius) == \
+            pytest.approx(1, rel=1e-9)
+        assert post.fc_normalised(ideal, 2 * current, capacitance, celsius) == \
+            pytest.approx(0.5, rel=1e-9)
+    with pytest.raises(MeasureError):
+        post.fc_normalised(50e6, -current, capacitance, 27)
+
+
+def write_probes(folder, unit_text, capacitance=1.17e-12):
+    freq = np.logspace(5, 10, 201)
+    current = capacitor_current(freq, capacitance)
+    rows = np.column_stack([freq, current.real, freq, current.imag])
+    np.savetxt(folder / "cunit.txt", rows)
+    (folder / "unit.txt").write_text(unit_text)
+
+
+def test_probe_figures_known_answer(tmp_path):
+    write_probes(tmp_path, " 1.18e+00  1.0e-05 \n")
+    vt = post.BOLTZMANN_Q * 300.15
+    f3db = 0.93 * 10e-6 / (2 * np.pi * 1.17e-12 * vt)
+    figures = post.probe_figures(tmp_path, f3db, 27)
+    assert figures["i0_ua"] == pytest.approx(40, rel=1e-9)
+    assert figures["c_pf"] == pytest.approx(4.68, rel=1e-6)
+    assert figures["fc_norm"] == pytest.approx(0.93, rel=1e-6)
+
+
+@pytest.mark.parametrize("unit_text", [
+    "",                                         # empty record
+    " 1.18e+00 -1.0e-05 \n",                    # current out of the probe
+    " 1.18e+00  1.0e-05 \n 1.18e+00  1.0e-05 \n",  # two rows
+    " 1.18e+00  garbled \n",
+])
+def test_probe_figures_refuse(tmp_path, unit_text):
+    write_probes(tmp_path, unit_text)
+    with pytest.raises(MeasureError):
+        post.probe_figures(tmp_path, 48e6, 27)
+
+
+def test_probe_figures_missing_record(tmp_path):
+    with pytest.raises(MeasureError):
+        post.probe_figures(tmp_path, 48e6, 27)
+
+
 def lossy_integrator(freq, excess_deg, leak_hz, scale=3.0):
     """(j w C + G) exp(j phi), phi growing in proportion to frequency."""
     w = 2 * np.pi * freq

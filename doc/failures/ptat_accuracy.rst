@@ -59,3 +59,8 @@ modulation of the P units. At the temperature crossings (slow process at
 125 C, fast process at -40 C) I0 R/T is 0.991 and 1.010, outside 0.5 %, from
 a process term of about 0.25 % that was not traced. These crossing figures
 come from single runs outside CI.
+
+The flat offset under the diode side was later removed, because the loops'
+time constant is C n VT / I0 and a raw delta VBE already cancels n. The note
+"Cutoff outside 40 to 60 MHz at the temperature crossings" gives the
+reference that replaced it.
