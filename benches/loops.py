@@ -32,7 +32,7 @@ class Loop(NamedTuple):
 
 
 def units(prefix, count, nodes):
-    return "\n".join(f"{prefix}{k} {nodes} npn13G2 Nx=1"
+    return "\n".join(f"{prefix}{k} {nodes} npn13G2 Nx=1 selft={{hbt_selft}}"
                       for k in range(1, count + 1))
 
 
@@ -69,6 +69,12 @@ LOOPS = [
     Loop("chain_low", "gyro_integ", "xchain", r"xq_kp\d+", 1, "k_p",
          chain_fixture("10u")),
     Loop("split", "gyro_split", "xsplit", r"xq_ku\d+", 1, "kup"),
+    # reference, in the macro so that every gate and base line is loaded
+    Loop("ptat", "gyro_ptat", "xreference", r"xmp_cm\d+", 1, "vbp0"),
+    Loop("vbe", "gyro_ptat", "xreference", r"xq_vf", 1, "vbe_c"),
+    Loop("helper0", "gyro_ptat", "xreference", r"xq_nf", 1, "n0_c"),
+    Loop("helperq", "gyro_ptat", "xreference", r"xq_qf", 1, "nq_c"),
+    Loop("kick", "gyro_ptat", "xreference", r"xmn_su", 1, "su_g"),
 ]
 
 SWEEP = "dec 20 1k 200g"
@@ -163,6 +169,27 @@ def return_ratio(v_voltage, i_voltage, v_current):
     return v_voltage / (v_voltage ** 2 + i_voltage * v_current) - 1
 
 
+def loop_figure(freq, gain):
+    """Phase margin of a loop that crosses 1, or the peak |T| of one that never does.
+
+    Returns ("pm", margin_deg, crossing_hz) or ("peak", largest |T|, its
+    frequency). A loop whose |T| stays below 1 is stable whatever its phase,
+    and one that starts below 1 and rises through it is refused.
+    """
+    freq = measure._frequency_axis(freq)
+    gain = measure._matched(freq, gain, "gain", complex_ok=True)
+    magnitude = np.abs(gain)
+    if magnitude[0] > 1:
+        margin, crossing = phase_margin(freq, gain)
+        return "pm", margin, crossing
+    k = int(np.argmax(magnitude))
+    if magnitude[k] >= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at the lowest "
+                           f"frequency rises to {magnitude[k]:.3g} at "
+                           f"{freq[k]:.3g} Hz")
+    return "peak", float(magnitude[k]), float(freq[k])
+
+
 def phase_margin(freq, gain):
     """Phase margin in degrees at the first fall of |T| through 1.
 
@@ -196,7 +223,10 @@ def phase_margin(freq, gain):
 # Runs
 # ----------------------------------------------------------------------------
 
-def deck(header, cells, top, loop, probe_v, probe_i, record):
+INJECTIONS = (("voltage", 1, 0), ("current", 0, 1))
+
+
+def deck(header, cells, top, loop, records):
     if loop.fixture:
         fixture, moved = re.subn(rf"\b{loop.cell}$", f"{loop.cell}_loop",
                                  loop.fixture, flags=re.MULTILINE)
@@ -212,20 +242,31 @@ def deck(header, cells, top, loop, probe_v, probe_i, record):
         path = f"xdut.{loop.instance}"
     node = f"{path}.{loop.net}_loop"
     source = f"v.{path}.vprobe"
+    # both injections in one run, one after the other
+    runs = []
+    for (_, probe_v, probe_i), record in zip(INJECTIONS, records):
+        runs += [f"alterparam probe_v={probe_v}",
+                 f"alterparam probe_i={probe_i}",
+                 "reset",
+                 "op",
+                 f"ac {SWEEP}",
+                 f"wrdata {record} v({node}) i({source})"]
+    # Self-heating off, as in harness.inc. The cells set it on, and their
+    # setting stood in the fixture decks, where the thermal nodes of the
+    # fixture's own units went to nan at ss_cold and the operating point failed.
+    cells = re.sub(r"^\.param hbt_selft=1$", ".param hbt_selft=0", cells,
+                   flags=re.MULTILINE)
     return "\n".join([
         f"gyrologfilter loop {loop.name}",
         f".include {header}",
-        f".param vcm_in=1.5 probe_v={probe_v} probe_i={probe_i}",
-        # self-heating off for the operating point, as in harness.inc
+        ".param vcm_in=1.5 probe_v=1 probe_i=0",
         ".param hbt_selft=0",
         cells, *circuit,
         ".option method=gear reltol=1e-4",
         ".control",
         "set num_threads=1",
         f"save v({node}) i({source})",
-        "op",
-        f"ac {SWEEP}",
-        f"wrdata {record} v({node}) i({source})",
+        *runs,
         ".endc",
         ".end", ""])
 
@@ -260,14 +301,15 @@ def simulate(text, folder, name):
 def measure_loop(loop, header, cells_text, top_text, folder):
     cut, count = cut_copy(cells_text, loop)
     top = "" if loop.fixture else retarget(top_text, loop.instance, loop.cell)
-    records = {}
-    for run, (probe_v, probe_i) in (("voltage", (1, 0)), ("current", (0, 1))):
-        name = f"{loop.name}_{run}"
-        record = f"{name}.txt"
-        simulate(deck(header, cells_text + cut, top, loop, probe_v, probe_i,
-                      record), folder, name)
-        records[run] = measure.read_wrdata(folder / record)
-    data_v, data_i = records["voltage"], records["current"]
+    names = [f"{loop.name}_{run}.txt" for run, _, _ in INJECTIONS]
+    for name in names:
+        (folder / name).unlink(missing_ok=True)
+    simulate(deck(header, cells_text + cut, top, loop, names), folder,
+             loop.name)
+    data_v, data_i = (measure.read_wrdata(folder / name) for name in names)
+    # a failed second analysis would leave the first one's vectors behind
+    if np.array_equal(data_v, data_i):
+        raise MeasureError(f"{loop.name}: both injections gave one record")
     if data_v.shape != (data_v.shape[0], 6) or data_i.shape != data_v.shape:
         raise MeasureError(f"{loop.name}: records are not complex pairs")
     freq = data_v[:, 0]
@@ -277,7 +319,7 @@ def measure_loop(loop, header, cells_text, top_text, folder):
     # ngspice's source current flows in at its + node, the load side
     i1 = -(data_v[:, 4] + 1j * data_v[:, 5])
     v2 = data_i[:, 1] + 1j * data_i[:, 2]
-    return phase_margin(freq, return_ratio(v1, i1, v2)), count
+    return loop_figure(freq, return_ratio(v1, i1, v2)), count
 
 
 def command_paths(script):
@@ -299,19 +341,32 @@ def main():
     cells_text = netlist.read_text()
     top_text = (ROOT / "cells" / "gyrologfilter.spice").read_text()
     margins = {}
+    peaks = {}
     try:
         spiceinit(folder)
         for loop in LOOPS:
-            (margin, crossing), count = measure_loop(loop, header, cells_text,
-                                                     top_text, folder)
-            margins[loop.name] = margin
-            print(f"loop {loop.name}: {count} terminals cut, crossing "
-                  f"{crossing / 1e9:.3g} GHz", file=sys.stderr)
+            (kind, value, where), count = measure_loop(loop, header,
+                                                       cells_text, top_text,
+                                                       folder)
+            if kind == "pm":
+                margins[loop.name] = value
+                print(f"loop {loop.name}: {count} terminals cut, crossing "
+                      f"{where / 1e9:.3g} GHz", file=sys.stderr)
+            else:
+                peaks[loop.name] = value
+                print(f"loop {loop.name}: {count} terminals cut, no "
+                      f"crossover, largest |T| {value:.3g} at "
+                      f"{where / 1e6:.3g} MHz", file=sys.stderr)
+        if not margins:
+            raise MeasureError("no loop crosses unity gain")
     except MeasureError as error:
         print(f"loops: {error}", file=sys.stderr)
         return 1
     for name, margin in margins.items():
         print(f"pm_{name}_deg = {margin:.4g}")
+    # A loop with no crossover prints its peak |T| in place of a margin.
+    for name, peak in peaks.items():
+        print(f"tmax_{name} = {peak:.4g}")
     print(f"pm_min_deg = {min(margins.values()):.4g}")
     return 0
 

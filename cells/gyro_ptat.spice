@@ -198,6 +198,12 @@ xr_vbe   vbe_b    vss      vss               rppd w=1u l=107u
 xmp_nr1  n0_c     vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 xmp_nr2  n0_c     vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 xmn_nc   n0_c     core_g   n0_s     vss      sg13_hv_nmos w=2u l=0.5u ng=1
+* Dominant pole of the helper loop. Without it the loop crossed 1 near
+* 1.2 GHz with no phase margin, behind the pole of the loaded base line.
+* It returns to the follower's collector, not to vss, so that the base is
+* lifted with the collector at wake. Returned to vss it delayed vbn0 and put
+* the follower at 1.82 V VCE (wake bench, ss_cold).
+xc_n0    n0_c     n0_h                       cap_cmim w=26u l=26u
 xq_nr1   n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nr2   n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nr3   n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
@@ -253,6 +259,8 @@ xq_g2l2  g2_m     g2_m     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xmp_qr1  nq_c     vbpq     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 xmp_qr2  nq_c     vbpq     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 xmn_qc   nq_c     vcn1     nq_s     vss      sg13_hv_nmos w=8u l=0.5u ng=2
+* dominant pole of the helper loop, as on n0_c
+xc_nq    nq_c     nq_h                       cap_cmim w=26u l=26u
 xq_qr1   nq_s     vbnq     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_qr2   nq_s     vbnq     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_qr3   nq_s     vbnq     vss      vss      npn13G2 Nx=1 selft={hbt_selft}

@@ -113,11 +113,112 @@ def test_retarget_follows_continuation():
         loops.retarget(TOP, "xtwo", "amp")
 
 
+RECORDS = ["voltage.txt", "current.txt"]
+
+
 def test_deck_moves_the_fixture_instance_once():
     loop = LOOP._replace(fixture="xone vdd 0 a b amp\nr1 a 0 1k\n")
-    text = loops.deck("header.spice", "", "", loop, 1, 0, "record.txt")
+    text = loops.deck("header.spice", "", "", loop, RECORDS)
     assert "xone vdd 0 a b amp_loop" in text
     for fixture in ("r1 a 0 1k\n", "xone vdd 0 a b amp\nxtwo vdd 0 a b amp\n"):
         with pytest.raises(MeasureError):
             loops.deck("header.spice", "", "", LOOP._replace(fixture=fixture),
-                       1, 0, "record.txt")
+                       RECORDS)
+
+
+def test_deck_runs_voltage_then_current():
+    loop = LOOP._replace(fixture="xone vdd 0 a b amp\n")
+    lines = loops.deck("header.spice", "", "", loop, RECORDS).splitlines()
+    writes = [k for k, line in enumerate(lines) if line.startswith("wrdata")]
+    assert [lines[k].split()[1] for k in writes] == RECORDS
+    # each record follows its own pair of probe settings and a reset
+    for k, (voltage, current) in zip(writes, ((1, 0), (0, 1))):
+        block = lines[k - 5:k]
+        assert block[0] == f"alterparam probe_v={voltage}"
+        assert block[1] == f"alterparam probe_i={current}"
+        assert block[2] == "reset"
+
+
+# ----------------------------------------------------------------------------
+# Loops without a crossover
+# ----------------------------------------------------------------------------
+
+def test_loop_figure_crossing_and_peak():
+    freq = np.logspace(3, 11, 801)
+    kind, margin, crossing = loops.loop_figure(freq, two_pole(freq, 1000, 1e6,
+                                                              1e9))
+    assert kind == "pm"
+    assert margin == pytest.approx(loops.phase_margin(
+        freq, two_pole(freq, 1000, 1e6, 1e9))[0])
+    # positive feedback below 1 everywhere, peaking at 1 MHz
+    s = 2j * np.pi * freq
+    w0 = 2 * np.pi * 1e6
+    resonant = -0.3 / (1 + s / (w0 * 2) + (s / w0) ** 2)
+    kind, peak, where = loops.loop_figure(freq, resonant)
+    assert kind == "peak"
+    assert peak == pytest.approx(0.3 * 2 / np.sqrt(1 - 1 / 16), rel=0.02)
+    assert where == pytest.approx(1e6, rel=0.1)
+    assert loops.loop_figure(freq, 0.3 * resonant)[1] == \
+        pytest.approx(0.3 * peak, rel=1e-9)
+
+
+def test_loop_figure_refuses():
+    freq = np.logspace(3, 11, 801)
+    s = 2j * np.pi * freq
+    w0 = 2 * np.pi * 1e6
+    with pytest.raises(MeasureError):           # starts below 1, peaks above
+        loops.loop_figure(freq, 0.5 / (1 + s / (w0 * 5) + (s / w0) ** 2))
+    with pytest.raises(MeasureError):
+        loops.loop_figure(freq, np.full(freq.size, np.nan))
+    with pytest.raises(MeasureError):
+        loops.loop_figure(freq[:10], two_pole(freq, 1000, 1e6, 1e9))
+
+
+# ----------------------------------------------------------------------------
+# Records of one run
+# ----------------------------------------------------------------------------
+
+def fake_simulate(rows_voltage, rows_current):
+    def simulate(text, folder, name):
+        for record, rows in zip(("voltage", "current"),
+                                (rows_voltage, rows_current)):
+            if rows is not None:
+                np.savetxt(folder / f"{name}_{record}.txt", rows)
+    return simulate
+
+
+def test_measure_loop_refuses_stale_or_missing_record(tmp_path, monkeypatch):
+    loop = LOOP._replace(fixture="xone vdd 0 a b amp\n")
+    freq = np.logspace(3, 11, 161)
+    rows = np.column_stack([freq, np.ones_like(freq), 0 * freq,
+                            freq, 0 * freq, 0 * freq])
+    monkeypatch.setattr(loops, "simulate", fake_simulate(rows, rows))
+    with pytest.raises(MeasureError):
+        loops.measure_loop(loop, "header.spice", NETLIST, "", tmp_path)
+    monkeypatch.setattr(loops, "simulate", fake_simulate(rows, None))
+    with pytest.raises(MeasureError):
+        loops.measure_loop(loop, "header.spice", NETLIST, "", tmp_path)
+
+
+def test_measure_loop_known_answer(tmp_path, monkeypatch):
+    loop = LOOP._replace(fixture="xone vdd 0 a b amp\n")
+    freq = np.logspace(3, 11, 801)
+    h = two_pole(freq, 1000, 1e6, 1e9)
+    v1, i1, v2 = injections(h, 100, 1e3)
+    # the source current is recorded into its + node, the opposite of i1
+    voltage = np.column_stack([freq, v1.real, v1.imag, freq, -i1.real, -i1.imag])
+    current = np.column_stack([freq, v2.real, v2.imag, freq, 0 * freq, 0 * freq])
+    monkeypatch.setattr(loops, "simulate", fake_simulate(voltage, current))
+    (kind, margin, _), count = loops.measure_loop(loop, "header.spice",
+                                                  NETLIST, "", tmp_path)
+    expected, _ = loops.phase_margin(freq, h * 1e3 / 1.1e3)
+    assert (kind, count) == ("pm", 2)
+    assert margin == pytest.approx(expected, abs=1e-6)
+
+
+def test_deck_turns_self_heating_off():
+    loop = LOOP._replace(fixture="xone vdd 0 a b amp\n")
+    cells = ".param hbt_selft=1\n" + NETLIST
+    text = loops.deck("header.spice", cells, "", loop, RECORDS)
+    assert ".param hbt_selft=1" not in text
+    assert "selft={hbt_selft}" in loops.units("xq", 2, "c b 0 0")
