@@ -111,8 +111,11 @@ fc_norm reads 0.9361, 0.9289 and 0.9190 at tt for -40, 27 and 125 C.
 
 The pull-up was first made w=0.5u l=16u, which stopped the startup bench's
 10 ns ramp at tt with 'timestep too small' in the cascode gate replica, so it
-is w=0.5u l=12u. That moved I0 at tt by 0.003 % in the startup bench, and the
-ac figures above were not run again after it.
+is w=0.5u l=12u. The ac bench was run again on the final circuit, with that
+pull-up and the helper loop capacitors of the note "Base line helper loops
+without phase margin", and every figure of attempt 2 moved by 0.002 MHz or
+less (40.025 MHz at slow process and 125 C, 59.952 MHz at fast process and
+-40 C, 48.723 MHz at tt).
 
 4. What is left
 ---------------
