@@ -5,6 +5,10 @@ gyrologfilter output stage
 
 .param iq=40u ypk=160u ftone=5meg t0=1.2u
 
+* Self-heating off, as in the whole-filter testbenches, because the npn13G2
+* thermal nodes stop the operating point of the reference.
+.param hbt_selft=0
+
 * ----------------------------------------------------------------------------
 * Supply and enable
 * ----------------------------------------------------------------------------

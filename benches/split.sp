@@ -6,6 +6,10 @@ gyrologfilter V-to-I and splitter block bench
 .param vcm_in=1.5
 .param tone=0.4
 
+* Self-heating off, as in the whole-filter testbenches, because the npn13G2
+* thermal nodes stop the operating point of the reference.
+.param hbt_selft=0
+
 * ----------------------------------------------------------------------------
 * Supply and enable
 * ----------------------------------------------------------------------------
