@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG  = signoff/gyrologfilter.toml
 CORE    = signoff/gyro_core.toml
 
-.PHONY: test sim probes blocks sensitivity samples tables layout layout-plot
+.PHONY: test sim probes blocks crossings sensitivity samples tables layout layout-plot
 
 # unit tests, both sign-off configurations, then the open items
 test:
@@ -31,6 +31,11 @@ blocks:
 	signoff sim benches/blocks.toml split --corner tt
 	signoff sim benches/blocks.toml integ --corner tt
 	signoff sim benches/blocks.toml out --corner tt
+
+# each block's shortest bench and the filter's ac at the crossings, once
+# outside CI
+crossings: layout
+	signoff sim benches/crossings.toml ac startup split out sleep integ --samples 0 -j 3
 
 # second harmonic per unit step of each + path, typical corner
 sensitivity:

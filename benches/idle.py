@@ -26,7 +26,7 @@ GROUPS = {
     "reference":   ["xreference"],
     "vtoi":        ["xvtoi"],
     "split":       ["xsplit"],
-    "integrators": ["xinteg1", "xinteg2", "xcore"],
+    "integrators": ["xinteg1", "xinteg2"],
     "out":         ["xout"],
 }
 
@@ -86,6 +86,19 @@ def deck(header, cells, top, meters, record):
         ".end", ""])
 
 
+def group_currents(block):
+    """Supply current of each group from the metered block currents."""
+    grouped = {i for group in GROUPS.values() for i in group}
+    unknown = set(block) - grouped
+    if unknown:
+        raise MeasureError(f"blocks with no group: {sorted(unknown)}")
+    missing = grouped - set(block)
+    if missing:
+        raise MeasureError(f"grouped blocks with no supply pin: {sorted(missing)}")
+    return {group: sum(block[i] for i in instances)
+            for group, instances in GROUPS.items()}
+
+
 def averages(data, count, start):
     time, values = post.pairs(data, count)
     kept = time >= start
@@ -115,13 +128,13 @@ def main():
     supply = values[1]
     block = {m[len("vmeter_"):]: v * 1e3 for m, v in
              zip(meters, values[2:2 + len(meters)])}
-    unknown = set(block) - {i for group in GROUPS.values() for i in group}
-    if unknown:
-        print(f"idle: blocks with no group: {sorted(unknown)}", file=sys.stderr)
+    try:
+        groups = group_currents(block)
+    except MeasureError as error:
+        print(f"idle: {error}", file=sys.stderr)
         return 1
     print(f"idd_ma = {total:.5g}")
-    for group, instances in GROUPS.items():
-        current = sum(block[i] for i in instances)
+    for group, current in groups.items():
         print(f"idd_{group}_ma = {current:.4g}")
         if group in BUDGET_MA:
             print(f"{group}: {current:.3f} mA against {BUDGET_MA[group]:.2f} mA",

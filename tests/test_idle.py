@@ -109,3 +109,25 @@ def test_deck_refuses_a_deck_without_or_with_two_defaults():
         tone.deck(DECK.replace(".param vcm_in=1.5\n",
                                ".param vcm_in=1.5\n.param vcm_in=1.6\n"),
                   header, "")
+
+
+def test_group_currents_sums_each_group():
+    block = {name: 0.0 for group in idle.GROUPS.values() for name in group}
+    block["xinteg1"], block["xinteg2"] = 0.3, 0.5
+    groups = idle.group_currents(block)
+    assert groups["integrators"] == pytest.approx(0.8)
+    assert groups["reference"] == 0.0
+
+
+def test_group_currents_refuses_a_missing_block():
+    block = {name: 0.1 for group in idle.GROUPS.values() for name in group}
+    del block["xinteg2"]
+    with pytest.raises(MeasureError):
+        idle.group_currents(block)
+
+
+def test_group_currents_refuses_an_unknown_block():
+    block = {name: 0.1 for group in idle.GROUPS.values() for name in group}
+    block["xcore"] = 0.1
+    with pytest.raises(MeasureError):
+        idle.group_currents(block)

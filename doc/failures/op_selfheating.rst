@@ -30,8 +30,16 @@ hbt_selft=1, so the product keeps the kit's self-heating. The
 whole-filter harness and the loop and idle decks set hbt_selft=0 and say
 why. No unit carries more than about 40 uW, which heats it by about 0.5 K at
 the kit's thermal resistance of about 11 kK/W. With this, the ac bench at
-ss_cold solves in 23 s where it had failed after 15 minutes. The block
-benches and the startup bench keep self-heating on.
+ss_cold solves in 23 s where it had failed after 15 minutes. The startup
+bench keeps self-heating on, because it starts from a supply ramp and needs
+no operating point.
+
+The block benches kept self-heating on at first. Once the reference's
+crossing repair was in, their operating point stopped with 'timestep too
+small' on the reference's cascode gate replica (xq_cg1) at slow process,
+-40 C and 3.6 V, at fast process, 125 C and 3.0 V, and at slow transistors
+with low passives (split, out and integ benches in benches/crossings.toml).
+They now set hbt_selft=0 too, and every crossing solves.
 
 3. Wake edge at ff_hot
 ----------------------

@@ -34,11 +34,11 @@ The following table gives the blocks and their state.
 | Block | Function | State |
 |---|---|---|
 | gyro_enable | hv inverter chain, pd and pd_b from en | schematic |
-| gyro_ptat | PTAT I0 and flat Iq on rppd, start-up, cascode gate lines | schematic, startup bench |
+| gyro_ptat | PTAT I0 and flat Iq on rppd, start-up, cascode gate lines | schematic, startup and loops benches |
 | gyro_vtoi | degenerated npn pair, 2.5 kohm differential, cascodes on the sensed common mode | schematic, split bench |
 | gyro_split | geometric-mean splitter and the K-node chains of u+ and u- | schematic, split bench |
-| gyro_integ | one chain pair (Qd, Qk and their cascodes), used for x1 and x2 | schematic, integ bench |
-| gyro_core | capacitors, copies, followers, cross copies and damping sinks of both integrators | schematic, integ bench, not drawn |
+| gyro_integ | one chain pair (Qd, Qk and their cascodes), half of the core's follower cascodes and its capacitor switches, used for x1 and x2 | schematic, integ bench |
+| gyro_core | capacitors, copies, followers, cross copies and damping sinks of both integrators, npn13G2 and cap_cmim only | drawn by layout/gyro_core.py, DRC and LVS clean, extracted in every bench of the filter |
 | gyro_out | 16-unit copies of x2+ and x2- into the load through npn cascodes | schematic, out bench |
 
 ## 2. Interface
@@ -121,14 +121,19 @@ The first command installs the Python packages, simulates the whole filter
 at the typical corner (ac, pulse and tone benches) and writes the response
 plots doc/plots/response.png and doc/plots/pulse.png.
 
-    python3 -m pip install numpy scipy pytest matplotlib && make sim
+    python3 -m pip install numpy scipy pytest matplotlib gdstk && make layout sim
 
-The second command does the set-up and runs the tests: the pytest suite, the
-whole sign-off run and a print of signoff/pending.
+The second command does the set-up and runs the tests: it draws and extracts
+gyro_core, then runs the pytest suite, the sign-off run of both
+configurations (signoff/gyrologfilter.toml for the filter, signoff/gyro_core.toml
+for the drawn core) and a print of signoff/pending.
 
     .ci/run
 
-`make blocks` runs the block benches at the typical corner, `make samples`
+`make layout` writes build/gds/gyro_core.gds and its extracted netlist,
+`make layout-plot` redraws doc/plots/gyro_core_layout.png, `make crossings`
+runs each block's shortest bench at the crossings of the specification's
+ranges, `make blocks` runs the block benches at the typical corner, `make samples`
 the full-scale tone on ten mismatch samples, `make sensitivity` the second
 harmonic per unit step of each + path, `make probes`
 rewrites the VCE probe lists after a change to the cells, and `make tables`
