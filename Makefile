@@ -4,6 +4,7 @@
 
 PYTHON ?= python3
 CONFIG  = signoff/gyrologfilter.toml
+JOBS   ?= 2
 
 .PHONY: test sim probes blocks sensitivity samples tables
 
@@ -32,11 +33,11 @@ blocks:
 
 # second harmonic per unit step of each + path, typical corner
 sensitivity:
-	signoff sim benches/blocks.toml sensitivity --corner tt --at vcm_in=1.35 --samples 0
+	signoff sim benches/blocks.toml sensitivity --corner tt --at vcm_in=1.35 --samples 0 -j 1
 
 # full-scale tone on ten mismatch samples, typical corner
 samples:
-	signoff sim $(CONFIG) tone --corner tt --at vcm_in=1.35 --samples 10
+	TONE_WORKERS=1 signoff sim $(CONFIG) tone --corner tt --at vcm_in=1.35 --samples 10 -j $(JOBS)
 
 tables:
 	$(PYTHON) tables/sweep.py

@@ -614,6 +614,70 @@ let vce_now = v(xdut.xsplit.turn_a)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xsplit.xq_ta16 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_a)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ta17 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_a)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ta18 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_a)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ta19 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_a)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ta20 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_a)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ta21 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_a)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ta22 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_a)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ta23 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_a)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ta24 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_a)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ta25 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_a)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ta26 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_a)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ta27 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_a)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ta28 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_a)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ta29 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_a)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ta30 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_a)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ta31 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_a)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ta32 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.xsplit.n2)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
@@ -678,6 +742,70 @@ let vce_now = v(xdut.xsplit.n2)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xsplit.xq_ma16 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ma17 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ma18 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ma19 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ma20 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ma21 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ma22 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ma23 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ma24 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ma25 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ma26 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ma27 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ma28 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ma29 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ma30 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ma31 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_ma32 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.xsplit.turn_b)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
@@ -742,6 +870,70 @@ let vce_now = v(xdut.xsplit.turn_b)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xsplit.xq_tb16 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_b)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_tb17 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_b)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_tb18 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_b)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_tb19 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_b)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_tb20 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_b)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_tb21 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_b)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_tb22 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_b)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_tb23 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_b)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_tb24 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_b)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_tb25 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_b)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_tb26 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_b)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_tb27 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_b)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_tb28 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_b)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_tb29 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_b)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_tb30 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_b)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_tb31 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.turn_b)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_tb32 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.xsplit.n1)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
@@ -806,6 +998,70 @@ let vce_now = v(xdut.xsplit.n1)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xsplit.xq_mb16 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_mb17 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_mb18 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_mb19 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_mb20 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_mb21 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_mb22 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_mb23 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_mb24 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_mb25 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_mb26 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_mb27 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_mb28 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_mb29 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_mb30 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_mb31 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_mb32 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.xsplit.stack) - v(xdut.xsplit.stack_m)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
@@ -934,6 +1190,70 @@ let vce_now = v(xdut.xsplit.stack_m)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xsplit.xq_r16 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.stack_m)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_r17 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.stack_m)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_r18 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.stack_m)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_r19 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.stack_m)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_r20 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.stack_m)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_r21 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.stack_m)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_r22 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.stack_m)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_r23 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.stack_m)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_r24 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.stack_m)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_r25 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.stack_m)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_r26 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.stack_m)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_r27 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.stack_m)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_r28 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.stack_m)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_r29 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.stack_m)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_r30 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.stack_m)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_r31 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.stack_m)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_r32 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.xsplit.n1)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
@@ -998,6 +1318,70 @@ let vce_now = v(xdut.xsplit.n1)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xsplit.xq_d1_16 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d1_17 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d1_18 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d1_19 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d1_20 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d1_21 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d1_22 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d1_23 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d1_24 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d1_25 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d1_26 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d1_27 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d1_28 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d1_29 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d1_30 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d1_31 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n1)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d1_32 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.xsplit.fol_1) - v(xdut.xsplit.n1)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
@@ -1126,6 +1510,70 @@ let vce_now = v(xdut.xsplit.n2)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xsplit.xq_d2_16 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d2_17 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d2_18 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d2_19 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d2_20 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d2_21 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d2_22 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d2_23 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d2_24 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d2_25 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d2_26 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d2_27 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d2_28 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d2_29 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d2_30 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d2_31 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.n2)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_d2_32 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.xsplit.fol_2) - v(xdut.xsplit.n2)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
@@ -1254,6 +1702,70 @@ let vce_now = v(xdut.xsplit.emit_u)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xsplit.xq_cu16 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_u)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cu17 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_u)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cu18 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_u)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cu19 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_u)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cu20 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_u)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cu21 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_u)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cu22 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_u)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cu23 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_u)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cu24 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_u)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cu25 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_u)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cu26 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_u)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cu27 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_u)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cu28 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_u)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cu29 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_u)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cu30 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_u)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cu31 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_u)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cu32 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.xsplit.jun_u)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
@@ -1510,6 +2022,70 @@ let vce_now = v(xdut.xsplit.emit_n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xsplit.xq_cn16 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cn17 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cn18 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cn19 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cn20 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cn21 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cn22 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cn23 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cn24 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cn25 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cn26 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cn27 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cn28 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cn29 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cn30 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cn31 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xsplit.emit_n)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xsplit.xq_cn32 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.xsplit.jun_n)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)

@@ -10,6 +10,7 @@
 #
 # Not part of the sign-off: run it with make sensitivity.
 
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,20 +24,37 @@ import tone
 from measure import MeasureError
 
 # (cell, group prefix, what the group does)
+# gyro_integ serves both chains, so its steps move the x1 and the x2 chain
+# together.
 PATHS = [
     ("gyro_split", "xq_ma",    "turning mirror of side a, onto n2"),
+    ("gyro_split", "xq_d1_",   "diode of u+ on n1"),
+    ("gyro_split", "xq_f1_",   "follower onto n1"),
     ("gyro_split", "xq_cu",    "copy of u+ into its chain"),
+    ("gyro_split", "xq_du",    "junction of the u+ chain"),
+    ("gyro_split", "xq_ku",    "follower of the u+ chain"),
     ("gyro_core",  "xq_fu1p_", "follower of u+ onto C1+"),
+    ("gyro_core",  "xq_fx1p_", "follower of x2- onto C1+"),
     ("gyro_core",  "xq_cp1p_", "copy of x1+ into chain 1"),
     ("gyro_core",  "xq_cc1n_", "cross copy of x1+ onto C1-"),
     ("gyro_core",  "xq_dm1p_", "damping sink on C1+"),
+    ("gyro_core",  "xq_cp2p_", "copy of x2+ into chain 2"),
+    ("gyro_core",  "xq_fx2p_", "follower of x1+ onto C2+"),
+    ("gyro_core",  "xq_cc2n_", "cross copy of x2+ onto C2-"),
+    ("gyro_integ", "xq_dp",    "junction of both chains, plus half"),
+    ("gyro_integ", "xq_kp",    "follower of both chains, plus half"),
     ("gyro_out",   "xq_p",     "output copy of x2+"),
 ]
+
+# Paths to run, as group prefixes, from the SENSITIVITY_PATHS environment
+# variable (comma separated); every path when it is unset.
+CHOSEN = [name for name in os.environ.get("SENSITIVITY_PATHS", "").split(",")
+          if name]
 
 # Area sigma of one npn13G2 instance in the kit's mismatch library (qarea),
 # whatever its emitter length.
 UNIT_SIGMA = 0.10
-WORKERS = 4
+WORKERS = 2
 
 
 def add_unit(text, cell, prefix):
@@ -85,7 +103,12 @@ def main():
     source, header_text, cells, folder = given
     try:
         jobs = {"nominal": (tone.deck(source, header_text, cells), 0)}
+        unknown = set(CHOSEN) - {prefix for _, prefix, _ in PATHS}
+        if unknown:
+            raise MeasureError(f"unknown paths {sorted(unknown)}")
         for cell, prefix, _ in PATHS:
+            if CHOSEN and prefix not in CHOSEN:
+                continue
             stepped, units = add_unit(cells, cell, prefix)
             name = prefix.removeprefix("xq_").rstrip("_")
             jobs[name] = (tone.deck(source, header_text, stepped), units)

@@ -24,6 +24,8 @@ let x2_rest = 16 * @q.xdut.xout.xq_p1.qnpn13g2[ic]
 wrdata rest.txt v(outp) v(outn) v(xdut.c1p) v(xdut.c1n) v(xdut.c2p) v(xdut.c2n) x2_rest
 tran 0.1n 620n 0 0.1n
 wrdata tone.txt v(drive) v(outp) v(outn) v(xdut.c1p) v(xdut.c1n) v(xdut.c2p) v(xdut.c2n)
+* damping sink line, which oscillated in one mismatch sample at ss_cold
+wrdata bias.txt v(xdut.vbn0)
 source $ROOT/benches/npn_vce.ctl
 .endc
 

@@ -26,7 +26,7 @@ xmp_ib2  turn_b   ib       vdd      vdd      sg13_hv_pmos w=16u l=0.5u ng=2
 * Turning mirrors
 * ----------------------------------------------------------------------------
 
-* side a, 16 units, sinks from n2
+* side a, 32 units, sinks from n2
 xq_ta1   turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_ta2   turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_ta3   turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
@@ -43,6 +43,22 @@ xq_ta13  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_ta14  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_ta15  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_ta16  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta17  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta18  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta19  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta20  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta21  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta22  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta23  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta24  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta25  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta26  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta27  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta28  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta29  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta30  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta31  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ta32  turn_a   turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 xq_ma1   n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_ma2   n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
@@ -60,8 +76,24 @@ xq_ma13  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_ma14  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_ma15  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_ma16  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma17  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma18  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma19  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma20  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma21  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma22  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma23  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma24  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma25  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma26  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma27  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma28  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma29  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma30  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma31  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_ma32  n2       turn_a   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
-* side b, 16 units, sinks from n1
+* side b, 32 units, sinks from n1
 xq_tb1   turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_tb2   turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_tb3   turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
@@ -78,6 +110,22 @@ xq_tb13  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_tb14  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_tb15  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_tb16  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb17  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb18  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb19  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb20  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb21  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb22  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb23  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb24  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb25  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb26  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb27  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb28  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb29  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb30  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb31  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_tb32  turn_b   turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 xq_mb1   n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_mb2   n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
@@ -95,12 +143,30 @@ xq_mb13  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_mb14  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_mb15  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_mb16  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb17  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb18  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb19  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb20  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb21  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb22  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb23  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb24  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb25  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb26  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb27  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb28  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb29  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb30  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb31  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_mb32  n1       turn_b   vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * ----------------------------------------------------------------------------
 * Splitter
 * ----------------------------------------------------------------------------
 
 * stack of two junctions at Iq, four flat P units
+* The lower junction has 32 units, as the diodes of n1 and n2, so the
+* product of the halves stays Iq^2.
 xmp_st   stack    vbpq     vdd      vdd      sg13_hv_pmos w=32u l=2u ng=8
 xq_s1    stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_s2    stack    stack    stack_m  vss      npn13G2 Nx=1 selft={hbt_selft}
@@ -135,8 +201,24 @@ xq_r13   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_r14   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_r15   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_r16   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r17   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r18   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r19   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r20   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r21   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r22   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r23   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r24   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r25   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r26   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r27   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r28   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r29   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r30   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r31   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_r32   stack_m  stack_m  vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
-* node n1, 16-unit diode carries u+
+* node n1, 32-unit diode carries u+
 xq_d1_1  n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_d1_2  n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_d1_3  n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
@@ -153,6 +235,22 @@ xq_d1_13 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_d1_14 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_d1_15 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_d1_16 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_17 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_18 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_19 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_20 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_21 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_22 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_23 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_24 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_25 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_26 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_27 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_28 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_29 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_30 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_31 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d1_32 n1       n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * follower onto n1, sources Iq^2/u+
 xq_f1_1  fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
@@ -175,7 +273,7 @@ xq_f1_16 fol_1    stack    n1       vss      npn13G2 Nx=1 selft={hbt_selft}
 * 5 uA per um, as the vcn replica
 xmn_f1   vdd      vcn      fol_1    vss      sg13_hv_nmos w=8u l=0.5u ng=1
 
-* node n2, 16-unit diode carries u-
+* node n2, 32-unit diode carries u-
 xq_d2_1  n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_d2_2  n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_d2_3  n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
@@ -192,6 +290,22 @@ xq_d2_13 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_d2_14 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_d2_15 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_d2_16 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_17 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_18 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_19 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_20 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_21 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_22 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_23 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_24 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_25 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_26 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_27 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_28 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_29 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_30 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_31 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_d2_32 n2       n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * follower onto n2
 xq_f2_1  fol_2    stack    n2       vss      npn13G2 Nx=1 selft={hbt_selft}
@@ -234,6 +348,22 @@ xq_cu13  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_cu14  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_cu15  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_cu16  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu17  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu18  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu19  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu20  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu21  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu22  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu23  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu24  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu25  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu26  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu27  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu28  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu29  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu30  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu31  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cu32  emit_u   n1       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * junction at 2 I0, 32 units
 * Twice I0 halves the share of the K-node base currents in its current,
@@ -325,6 +455,22 @@ xq_cn13  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_cn14  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_cn15  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_cn16  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn17  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn18  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn19  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn20  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn21  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn22  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn23  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn24  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn25  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn26  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn27  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn28  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn29  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn30  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn31  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
+xq_cn32  emit_n   n2       vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * junction at 2 I0, 32 units
 xq_dn1   jun_n    emit_n   vss      vss      npn13G2 Nx=1 selft={hbt_selft}

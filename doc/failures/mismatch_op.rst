@@ -9,24 +9,42 @@ The tone bench first ran its fixed-seed mismatch sample (seed 7) at every
 corner. In the first clean-clone ``.ci/run`` of that version, the sample at
 ss_cold and vcm_in 1.65 V had not finished after the 30 minutes that signoff
 allows a command. Every other tone run took 4 to 8 minutes. The run failed,
-and with it the thd and vce_tone rows.
+and with it the thd and vce_tone rows. The tone bench then ran its sample at
+the typical corner only.
 
 1. Cause
 --------
 
-Not found. A standalone rerun of the same deck, outside signoff, failed
-dynamic gmin, true gmin and source stepping at the operating point. Its
-transient then started its own operating point, which had not finished after
-22 minutes when the rerun was stopped. The nominal run at the same corner and
-common mode converges. Self-heating is already off in this deck, so the
-thermal-node fault of the earlier operating-point failure is not the cause.
-Whether the sample has a second operating point or only a numerical one was
-not found.
+The operating point, not the circuit. A standalone rerun of the same deck
+failed dynamic gmin, true gmin and source stepping at the operating point,
+and its transient then started an operating point of its own, which had not
+finished after 22 minutes. The same sample, on the same netlist and header,
+was then powered up from 0 V instead (supply and enable ramped in 10 ns, the
+tone started at 400 ns, 1 us in all). That run finished in 7.7 minutes on
+one thread. The supply current settled at 1.96 mA within 150 ns, and every
+capacitor node, splitter node and bias line came to its usual level. The
+sample therefore has a normal state that power-up reaches. Why Newton
+iteration misses it was not traced further.
+
+The same ramped run showed the damping sink line vbn0 oscillating at
+620 MHz, 34 mV peak to peak, from before the tone started. A ramped run of
+the nominal circuit at ss_cold (400 ns, no tone) gave the same oscillation,
+35 mV peak to peak, so it is not a property of the sample. The tone bench
+now prints the line's peak-to-peak as vbn0_pp_mv, and at tt it reads 49 mV
+at 652 MHz on the nominal models (``make samples``). The loop is the beta
+helper of the vbn0 line in the reference (the single-unit follower onto
+vbn0, the eight-unit junction on that line and its cascode back to the
+follower's base). Its mean current stays within 0.4 % of the operating
+point, because the loop holds the average. The item stands in
+signoff/pending as vbn0_oscillation.
 
 2. Fix
 ------
 
-None to the circuit yet. The tone bench runs its mismatch sample at the
-typical corner only, where signoff's own mismatch samples run too. The item
-stands in signoff/pending as tone_mismatch_ss_cold until the operating point
-of that sample is understood.
+The mismatch sample of the tone bench no longer starts from an operating
+point. Its deck ramps the supply and enable from 0 V, starts the tone
+400 ns later, and reads the rest state 5 ns before the tone. The record is
+then shifted back in time, so that the sample's figures are taken exactly
+as the nominal run's. The nominal run keeps its operating point, and the
+two runs go side by side, so a tone job takes as long as its sample. The
+sample runs at every corner again.

@@ -6,11 +6,11 @@ Second harmonic of mismatched parts above the THD limit
 =======================================================
 
 The tone bench runs one fixed-seed mismatch sample (seed 7) beside each
-nominal tone, as design review DR10 asks. That sample gave -36.5 dBc at tt and
-vcm_in 1.35 V, inside the -35 dBc limit. Ten samples of the same bench
+nominal tone, as design review DR10 asks. Ten samples of the same bench
 (``make samples``: ``signoff sim`` at tt, vcm_in 1.35 V, the kit's mismatch
-sections, signoff's sample seeds, schematic) gave the THD below. Six of ten
-are above -35 dBc. The nominal run gives -51.0 dBc.
+sections, signoff's sample seeds 1 to 10, schematic) gave the THD below on
+the first whole circuit. Six of ten are above -35 dBc. The nominal run gives
+-51.0 dBc. The aim is at least eight of ten samples below -35 dBc.
 
 ==========  =========  ==========  =========
 Sample      THD, dBc   Sample      THD, dBc
@@ -23,8 +23,7 @@ Sample      THD, dBc   Sample      THD, dBc
 ==========  =========  ==========  =========
 
 The THD row of the specification is met on the nominal runs, and no row
-holds THD under mismatch. The seed 7 sample alone did not show the miss, and
-DR10 is therefore not met.
+holds THD under mismatch.
 
 1. Cause
 --------
@@ -39,7 +38,8 @@ split of two such groups 3.5 %.
 The sensitivity bench (``make sensitivity``: ``signoff sim`` at tt, vcm_in
 1.35 V, nominal models, schematic) adds one unit to one + group at a time.
 The following table gives the second harmonic of each step and that figure
-scaled to one sigma of the split of two groups.
+scaled to one sigma of the split of two groups, from the first whole
+circuit.
 
 ==========  ============================  =====  =========  ==========
 Group       Path                          Units  Step, dBc  Sigma, dBc
@@ -55,22 +55,66 @@ xq_p        output copy of x2+            16     -40.0      -45.0
 
 A split of the output copies by one unit in 16 gives -40.0 dBc, against
 -40.5 dBc from the common part of an exact geometric-mean pair at four times
-Iq, so the harmonic is the expected one. The macro holds about twenty such
-pairs of npn13G2 groups (splitter 7, core 8, chains 4, output 1), besides
-the hv PMOS feeds. At -43 to -48 dBc each, added in power, they come to
-about -33 dBc, which matches the median of the ten samples, -33.6 dBc. The
-plan counted only the integrators' cross copies.
+Iq, so the harmonic is the expected one. Every step in the table comes to
+-56 to -58 dBc for a split of 1 %, so each group of n units adds about the
+same share, in proportion to 1/n. The macro holds about twenty such pairs
+of npn13G2 groups (splitter 7, core 8, chains 4, output 1). Added in power
+they come to about -34 dBc, which matches the median of the ten samples,
+-33.6 dBc.
 
-2. Fix
-------
+The same splits also unbalance the pairs at rest. An operating point of
+sample 4 of attempt 1 below (tt, op only, currents summed over each group)
+gave 29.2 and 50.6 uA in the x2+ and x2- readouts against 35.7 and 38.2 uA
+in the splitter's diodes. The followers of x2 onto C1 were split by 15 % and
+the u path by 11 %, and the x2 pair moved to balance them. With a static
+difference of half of Iq, one half reaches its trough much earlier in the
+cycle than the other, and that sample gave -25.0 dBc, nearly all second
+harmonic.
 
-Not made. The only lever the kit's mismatch model leaves is the number of
-instances in a group: each doubling lowers every share by 3 dB and adds its
-junction capacitance to nodes whose poles already set the excess phase.
-With the spread of the ten samples (4.8 dB sigma), nine parts in ten would
-meet -35 dBc at a median near -41 dBc, which takes about six times the
-units of every group. A trim of the split between the x2+ and x2- output
-copies, set once per part, would cancel the sum of the low-frequency
-shares at one point, but the specification's untrimmed condition is stated
-for the cutoff only and the plan has no trim. The choice goes back to the
-plan's review, and the item stands in signoff/pending as thd_mismatch.
+Counted by share, the groups outside the integrator loops (the splitter's
+turning mirrors, diodes, copies and u chains, and the output copies) carry
+about a third of the power, and the core and chains about two thirds. Inside
+the loops every group is tied by its coefficient to the 16-unit readouts
+(the cross copies of x1 are 9 units because c1 is 2 - sqrt(2)), and more
+units on a chain or K node lower the poles that set the excess phase.
+
+2. Attempts
+-----------
+
+Every attempt is recorded with ``make samples`` at tt and vcm_in 1.35 V on
+the schematic. Changing the unit count of any group changes the order in
+which the kit draws its mismatch, so every sample of an attempt is a new
+draw, and ten samples resolve no change smaller than about 2 dB in the
+median.
+
+Attempt 1 doubled the splitter's groups that carry the u path and the
+class-A subtraction: the turning mirrors (ta, ma, tb, mb), the diodes of n1
+and n2 and the copies of u+ and u- into their chains, from 16 to 32 units
+each, with the stack's lower junction at 32 units so that the product stays
+Iq^2. The splitter's chain junctions and followers keep 32 and 16 units,
+because their area product sets the K-node voltage at 2 I0. The output
+copies keep 16 units, because 16 more on each x2 node with a doubled cross
+capacitor add about 150 fF there, which lowers fc and Q by about 1.5 % at
+every corner for a share of about 0.2 dB. The nominal THD is -50.6 dBc and
+the ac bench gives 48.81 MHz at tt, as before.
+
+The following table gives the ten samples of attempt 1.
+
+==========  =========  ==========  =========
+Sample      THD, dBc   Sample      THD, dBc
+==========  =========  ==========  =========
+1           -32.44     6           -40.42
+2           -29.73     7           -42.26
+3           -31.44     8           -35.24
+4           -25.02     9           -37.59
+5           -34.59     10          -40.17
+==========  =========  ==========  =========
+
+Five of ten are below -35 dBc and the median is -34.9 dBc, against four of
+ten and -33.6 dBc before. The model above predicts about 0.6 dB for this
+attempt, which the ten samples cannot resolve.
+
+3. State
+--------
+
+The aim is not met. The item stands in signoff/pending as thd_mismatch.
