@@ -32,6 +32,7 @@ blocks:
 	signoff sim benches/blocks.toml out --corner tt
 
 # second harmonic per unit step of each + path, typical corner
+# SENSITIVITY_PATHS=xq_ma,xq_cu runs only the paths named
 sensitivity:
 	signoff sim benches/blocks.toml sensitivity --corner tt --at vcm_in=1.35 --samples 0 -j 1
 

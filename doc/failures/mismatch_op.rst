@@ -48,3 +48,21 @@ then shifted back in time, so that the sample's figures are taken exactly
 as the nominal run's. The nominal run keeps its operating point, and the
 two runs go side by side, so a tone job takes as long as its sample. The
 sample runs at every corner again.
+
+At tt, the ramped run and an operating-point run of the same draw (seed 7,
+sample 7 of ``make samples``) gave -42.2589 and -42.2583 dBc. The following
+table gives the tone bench at ss_cold and ff_hot (``signoff sim ... tone
+--corner ss_cold`` and ``--corner ff_hot``, schematic). The nominal run took 5.4 minutes and the ramped
+sample 8.7 minutes at 1.65 V, side by side. Its sample is seed 7 on the
+circuit after the splitter's groups were doubled (failure note on the second
+harmonic of mismatched parts), which the kit draws anew, so it is not the
+draw whose operating point failed.
+
+==========  ==========  ============  ============  ==============
+Corner      vcm_in, V   THD, dBc      VCE max, V    Sample, dBc
+==========  ==========  ============  ============  ==============
+ss_cold     1.35        -49.78        1.185         -41.10
+ss_cold     1.65        -48.05        1.045         -41.01
+ff_hot      1.35        -52.78        1.147         -43.45
+ff_hot      1.65        -51.98        1.025         -43.45
+==========  ==========  ============  ============  ==============
