@@ -38,8 +38,10 @@ split of two such groups 3.5 %.
 The sensitivity bench (``make sensitivity``: ``signoff sim`` at tt, vcm_in
 1.35 V, nominal models, schematic) adds one unit to one + group at a time.
 The following table gives the second harmonic of each step and that figure
-scaled to one sigma of the split of two groups, from the first whole
-circuit.
+scaled to one sigma of the split of two groups. The first seven rows come
+from the first whole circuit, and the rest from the circuit of attempt 1
+below, with SENSITIVITY_PATHS naming them. The chain groups of gyro_integ
+step both chains at once, because one subcircuit serves both.
 
 ==========  ============================  =====  =========  ==========
 Group       Path                          Units  Step, dBc  Sigma, dBc
@@ -51,16 +53,27 @@ xq_cp1p\_   copy of x1+ into chain 1      16     -41.9      -46.8
 xq_cc1n\_   cross copy of x1+ onto C1-    9      -35.3      -42.8
 xq_dm1p\_   damping sink on C1+           23     -45.0      -48.4
 xq_p        output copy of x2+            16     -40.0      -45.0
+xq_d1\_     diode of u+ on n1             32     -45.3      -47.3
+xq_du       junction of the u+ chain      32     -47.2      -49.1
+xq_fx1p\_   follower of x2- onto C1+      16     -40.6      -45.6
+xq_cp2p\_   copy of x2+ into chain 2      16     -40.4      -45.4
+xq_fx2p\_   follower of x1+ onto C2+      16     -41.8      -46.8
+xq_cc2n\_   cross copy of x2+ onto C2-    16     -41.9      -46.9
+xq_dp       junction of both chains       32     -57.6      -59.5
+xq_kp       follower of both chains       16     -51.2      -56.2
 ==========  ============================  =====  =========  ==========
 
 A split of the output copies by one unit in 16 gives -40.0 dBc, against
 -40.5 dBc from the common part of an exact geometric-mean pair at four times
-Iq, so the harmonic is the expected one. Every step in the table comes to
--56 to -58 dBc for a split of 1 %, so each group of n units adds about the
-same share, in proportion to 1/n. The macro holds about twenty such pairs
-of npn13G2 groups (splitter 7, core 8, chains 4, output 1). Added in power
-they come to about -34 dBc, which matches the median of the ten samples,
--33.6 dBc.
+Iq, so the harmonic is the expected one. Every step outside the chains comes
+to -55 to -58 dBc for a split of 1 %, so each group of n units adds about
+the same share, in proportion to 1/n. The chains' own junctions and
+followers add 10 dB less, in part because the step moves the x1 and the x2
+chain together. Added in power, the pairs of the table and the unmeasured
+twins of the same kind (the follower of u+ in its chain, the turning mirror
+of side b) come to about -35 dBc, about 1.5 dB below the measured median,
+so some smaller splits are not in the table (the splitter's followers and
+hv PMOS mirrors, the V-to-I).
 
 The same splits also unbalance the pairs at rest. An operating point of
 sample 4 of attempt 1 below (tt, op only, currents summed over each group)
@@ -71,9 +84,12 @@ difference of half of Iq, one half reaches its trough much earlier in the
 cycle than the other, and that sample gave -25.0 dBc, nearly all second
 harmonic.
 
-Counted by share, the groups outside the integrator loops (the splitter's
-turning mirrors, diodes, copies and u chains, and the output copies) carry
-about a third of the power, and the core and chains about two thirds. Inside
+Counted by share in this table, the groups outside the integrator loops
+(the splitter's turning mirrors, diodes, copies and u chains, and the output
+copies) carry about a third of the power after attempt 1, and the core
+about two thirds, -36.8 dBc of the -34.9 dBc. Eight of ten samples below
+-35 dBc need about -37 dBc in all, so even with no split left outside the
+loops the core's splits would have to fall as well. Inside
 the loops every group is tied by its coefficient to the 16-unit readouts
 (the cross copies of x1 are 9 units because c1 is 2 - sqrt(2)), and more
 units on a chain or K node lower the poles that set the excess phase.
@@ -95,8 +111,12 @@ Iq^2. The splitter's chain junctions and followers keep 32 and 16 units,
 because their area product sets the K-node voltage at 2 I0. The output
 copies keep 16 units, because 16 more on each x2 node with a doubled cross
 capacitor add about 150 fF there, which lowers fc and Q by about 1.5 % at
-every corner for a share of about 0.2 dB. The nominal THD is -50.6 dBc and
-the ac bench gives 48.81 MHz at tt, as before.
+every corner for a share of about 0.2 dB. On the nominal models the tone
+bench gives -50.6 dBc at tt (vcm_in 1.35 V), -49.8 and -48.1 dBc at ss_cold
+and -52.8 and -52.0 dBc at ff_hot (vcm_in 1.35 and 1.65 V), and the ac bench
+48.81 MHz at tt as before. The smallest phase margin at ff_hot, the
+splitter's loop, went from 53.2 to 50.9 degrees (loops bench), because the
+copies' collectors load its E node.
 
 The following table gives the ten samples of attempt 1.
 
