@@ -114,9 +114,10 @@ capacitor add about 150 fF there, which lowers fc and Q by about 1.5 % at
 every corner for a share of about 0.2 dB. On the nominal models the tone
 bench gives -50.6 dBc at tt (vcm_in 1.35 V), -49.8 and -48.1 dBc at ss_cold
 and -52.8 and -52.0 dBc at ff_hot (vcm_in 1.35 and 1.65 V), and the ac bench
-48.81 MHz at tt as before. The smallest phase margin at ff_hot, the
-splitter's loop, went from 53.2 to 50.9 degrees (loops bench), because the
-copies' collectors load its E node.
+48.81 MHz at tt as before. The smallest phase margin at ff_hot is now
+50.9 degrees, in the splitter's loop (loops bench), against 53.2 degrees
+for the smallest of any loop before. The doubled copies load that loop's
+emitter node.
 
 The following table gives the ten samples of attempt 1.
 
