@@ -135,7 +135,33 @@ Five of ten are below -35 dBc and the median is -34.9 dBc, against four of
 ten and -33.6 dBc before. The model above predicts about 0.6 dB for this
 attempt, which the ten samples cannot resolve.
 
+Attempt 2 took every group outside the loops that attempt 1 left, on a copy
+of the cells that the project does not keep: the turning mirrors at 64 units,
+the output copies at 32 units with cross capacitors of twice the area
+(10.6 um square), and the V-to-I pair at 8 units a side. The diodes and
+copies of n1 and n2 stay at 32 units, because 64 of each would put about
+800 fF on a node whose current falls to a quarter of Iq. The nominal THD
+became -47.6 dBc at tt, 3 dB worse than attempt 1, which was not traced
+further. The following table gives its ten samples.
+
+==========  =========  ==========  =========
+Sample      THD, dBc   Sample      THD, dBc
+==========  =========  ==========  =========
+1           -32.66     6           -40.15
+2           -35.03     7           -25.22
+3           -43.49     8           -39.43
+4           -31.26     9           -35.67
+5           -27.00     10          -29.20
+==========  =========  ==========  =========
+
+Five of ten are below -35 dBc and the median is -33.8 dBc. Attempt 2 is
+not kept, because it gains nothing that ten samples show and loses 3 dB of
+nominal THD, and because its output copies would shift fc.
+
 3. State
 --------
 
-The aim is not met. The item stands in signoff/pending as thd_mismatch.
+The aim is not met after two recorded attempts, and the circuit of attempt
+1 is kept. The table of section 1 shows why the groups outside the loops
+cannot reach it on their own, and the plan's excess-phase budget bounds the
+groups inside. The item stands in signoff/pending as thd_mismatch.
