@@ -5,6 +5,7 @@
 PYTHON ?= python3
 CONFIG  = signoff/gyrologfilter.toml
 CORE    = signoff/gyro_core.toml
+JOBS   ?= 2
 
 .PHONY: test sim probes blocks crossings sensitivity samples tables layout layout-plot
 
@@ -38,12 +39,13 @@ crossings: layout
 	signoff sim benches/crossings.toml ac startup split out sleep integ --samples 0 -j 3
 
 # second harmonic per unit step of each + path, typical corner
+# SENSITIVITY_PATHS=xq_ma,xq_cu runs only the paths named
 sensitivity:
-	signoff sim benches/blocks.toml sensitivity --corner tt --at vcm_in=1.35 --samples 0
+	signoff sim benches/blocks.toml sensitivity --corner tt --at vcm_in=1.35 --samples 0 -j 1
 
 # full-scale tone on ten mismatch samples, typical corner
 samples:
-	signoff sim $(CONFIG) tone --corner tt --at vcm_in=1.35 --samples 10
+	TONE_WORKERS=1 signoff sim $(CONFIG) tone --corner tt --at vcm_in=1.35 --samples 10 -j $(JOBS)
 
 tables:
 	$(PYTHON) tables/sweep.py
