@@ -56,3 +56,9 @@ ss_cold and vcm_in 1.35 V gave 103 ns and 1.456 V largest VCE, against
 crosses 1 at 2.5 GHz (helperq) and 13 GHz (helper0) with its phase near
 -60 to -75 degrees, which holds at every corner (the loops bench prints
 pm_helper0_deg and pm_helperq_deg).
+
+Before this fix the tone bench saw the helper0 loop ring on vbn0 at 580 to
+800 MHz in every full-scale tone run, 49 mV peak to peak at tt (652 MHz),
+36 mV at ss_cold and 62 mV at ff_hot on the nominal models. With the fix
+the same bench at tt prints vbn0_pp_mv of 0.036 (vcm_in 1.35 V) and 0.036
+(1.65 V), so the line no longer rings.
