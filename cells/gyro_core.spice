@@ -10,9 +10,10 @@
 
 * The capacitors are trimmed at tt on the extracted layout, whose wiring
 * adds about 0.42 pF to each C1 node and 0.37 pF to each C2 node, for
-* fc = 48.73 MHz and Q = 0.708 with 24 damping units and the excess phase of
+* fc = 48.75 MHz and Q = 0.709 with 24 damping units and the excess phase of
 * the chains. That puts the extremes over the corners and both ends of the
-* temperature range (40.37 and 59.43 MHz) at equal margins to the window. Q goes with
+* temperature range (40.32 and 59.54 MHz) at equal margins to the window.
+* Each side is a multiple of 10 nm, so that every unit is drawn alike. Q goes with
 * sqrt(C1/C2) over the damping and fc with 1/sqrt(C1 C2). Every group holds
 * a multiple of four units, so that the + and - groups fill whole
 * common-centroid quads in the layout. layout/gyro_core.py reads the unit
@@ -23,10 +24,10 @@
 * ----------------------------------------------------------------------------
 
 * capacitor, four cap_cmim units
-xc_1p_1      c1p       vss       cap_cmim w=27.13u l=27.13u
-xc_1p_2      c1p       vss       cap_cmim w=27.13u l=27.13u
-xc_1p_3      c1p       vss       cap_cmim w=27.13u l=27.13u
-xc_1p_4      c1p       vss       cap_cmim w=27.13u l=27.13u
+xc_1p_1      c1p       vss       cap_cmim w=27.15u l=27.15u
+xc_1p_2      c1p       vss       cap_cmim w=27.15u l=27.15u
+xc_1p_3      c1p       vss       cap_cmim w=27.15u l=27.15u
+xc_1p_4      c1p       vss       cap_cmim w=27.15u l=27.15u
 
 * copy into the chain
 xq_cp1p_1    e_1p      c1p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -123,10 +124,10 @@ xq_dm1p_24   c1p       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_sel
 * ----------------------------------------------------------------------------
 
 * capacitor, four cap_cmim units
-xc_1n_1      c1n       vss       cap_cmim w=27.13u l=27.13u
-xc_1n_2      c1n       vss       cap_cmim w=27.13u l=27.13u
-xc_1n_3      c1n       vss       cap_cmim w=27.13u l=27.13u
-xc_1n_4      c1n       vss       cap_cmim w=27.13u l=27.13u
+xc_1n_1      c1n       vss       cap_cmim w=27.15u l=27.15u
+xc_1n_2      c1n       vss       cap_cmim w=27.15u l=27.15u
+xc_1n_3      c1n       vss       cap_cmim w=27.15u l=27.15u
+xc_1n_4      c1n       vss       cap_cmim w=27.15u l=27.15u
 
 * copy into the chain
 xq_cp1n_1    e_1n      c1n       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -223,10 +224,10 @@ xq_dm1n_24   c1n       vbn0      vss       vss       npn13G2 Nx=1 selft={hbt_sel
 * ----------------------------------------------------------------------------
 
 * capacitor, four cap_cmim units
-xc_2p_1      c2p       vss       cap_cmim w=25.945u l=25.945u
-xc_2p_2      c2p       vss       cap_cmim w=25.945u l=25.945u
-xc_2p_3      c2p       vss       cap_cmim w=25.945u l=25.945u
-xc_2p_4      c2p       vss       cap_cmim w=25.945u l=25.945u
+xc_2p_1      c2p       vss       cap_cmim w=25.97u l=25.97u
+xc_2p_2      c2p       vss       cap_cmim w=25.97u l=25.97u
+xc_2p_3      c2p       vss       cap_cmim w=25.97u l=25.97u
+xc_2p_4      c2p       vss       cap_cmim w=25.97u l=25.97u
 
 * copy into the chain
 xq_cp2p_1    e_2p      c2p       vss       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -287,10 +288,10 @@ xq_cc2p_16   c2p       c2n       vss       vss       npn13G2 Nx=1 selft={hbt_sel
 * ----------------------------------------------------------------------------
 
 * capacitor, four cap_cmim units
-xc_2n_1      c2n       vss       cap_cmim w=25.945u l=25.945u
-xc_2n_2      c2n       vss       cap_cmim w=25.945u l=25.945u
-xc_2n_3      c2n       vss       cap_cmim w=25.945u l=25.945u
-xc_2n_4      c2n       vss       cap_cmim w=25.945u l=25.945u
+xc_2n_1      c2n       vss       cap_cmim w=25.97u l=25.97u
+xc_2n_2      c2n       vss       cap_cmim w=25.97u l=25.97u
+xc_2n_3      c2n       vss       cap_cmim w=25.97u l=25.97u
+xc_2n_4      c2n       vss       cap_cmim w=25.97u l=25.97u
 
 * copy into the chain
 xq_cp2n_1    e_2n      c2n       vss       vss       npn13G2 Nx=1 selft={hbt_selft}

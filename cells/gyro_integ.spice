@@ -68,11 +68,6 @@ xmn_dp       k_p       vcn1      d_p       vss       sg13_hv_nmos w=16u l=0.5u n
 * Bypasses the cascode pole, which sits near 0.6 GHz inside the
 * chain loop. About four times the capacitance on the Qd collector.
 xc_bp        d_p       k_p       cap_cmim w=24u l=24u
-* Qd collector clamp
-* At wake K rises before Qd's base, and the bypass capacitor drags the
-* collector with it to 1.46 V at ss_cold. The PMOS holds it near 1.33 V
-* and leaks about 60 nA in operation. Its well sits on the collector.
-xmp_clp      vss       vss       d_p       d_p       sg13_hv_pmos w=2u l=1u ng=1
 
 * follower Qk
 xq_kp1       f_k       k_p       e_p       vss       npn13G2 Nx=1 selft={hbt_selft}
@@ -143,7 +138,6 @@ xq_dn32      d_n       e_n       vss       vss       npn13G2 Nx=1 selft={hbt_sel
 * Qd cascode and bypass, as in the plus half
 xmn_dn       k_n       vcn1      d_n       vss       sg13_hv_nmos w=16u l=0.5u ng=4
 xc_bn        d_n       k_n       cap_cmim w=24u l=24u
-xmp_cln      vss       vss       d_n       d_n       sg13_hv_pmos w=2u l=1u ng=1
 
 * follower Qk
 xq_kn1       f_k       k_n       e_n       vss       npn13G2 Nx=1 selft={hbt_selft}

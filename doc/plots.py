@@ -39,7 +39,7 @@ def response_plot():
     gain = response[0].real
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     axis.semilogx(freq / 1e6, 20 * np.log10(np.abs(response / gain)),
-                  label="schematic, tt")
+                  label="extracted core, tt")
     axis.semilogx(freq / 1e6, 20 * np.log10(np.abs(ideal(freq, gain) / gain)),
                   "--", label="ideal 50 MHz Butterworth")
     axis.axhline(-3.0103, color="grey", linewidth=0.5)
@@ -66,7 +66,7 @@ def pulse_plot():
         time, drive, output,
         lambda t, u: measure.butterworth2_response(t, u, post.FC_IDEAL_HZ, gain))
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axis.plot(time * 1e9, (output - output[0]) * 1e3, label="schematic, tt")
+    axis.plot(time * 1e9, (output - output[0]) * 1e3, label="extracted core, tt")
     axis.plot((time + latency) * 1e9, reference * 1e3, "--",
               label=f"ideal, moved {latency * 1e9:.2f} ns")
     axis.set_xlim(10, 60)

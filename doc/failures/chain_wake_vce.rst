@@ -46,6 +46,7 @@ Try    Change                                               Peak (V)
 9      hv PMOS clamp to vss, gate on vss (w=4u l=0.45u)     1.109
 10     as 9, w=1u l=1u                                      1.382
 11     as 9, w=2u l=1u                                      1.327
+12     as 11, well on vdd                                   1.454
 =====  ===================================================  ===========
 
 Tries 3 to 8 show that early bias lines do not help. With vcn1 up first
@@ -53,13 +54,21 @@ Tries 3 to 8 show that early bias lines do not help. With vcn1 up first
 rises to vcn1 less a threshold. Try 9 leaks 0.62 uA at ss_cold and 0.81 uA
 at ff_hot in operation, about 1 % of Qd's 80 uA.
 
-3. Fix
-------
+3. State
+--------
 
-Each Qd collector has an hv PMOS clamp to vss with its gate on vss and its
-well on the collector (try 11). It conducts above about one threshold, so
-it holds the collector near 1.33 V at ss_cold and 1.36 V at slow process,
--40 C and 3.6 V, and leaks 64 nA at ss_cold in operation (0.08 % of Qd's
-current, common to both halves). On the whole filter the ac bench at tt
-moved from 48.81 to 48.71 MHz and Q from 0.7072 to 0.7065, before the
-capacitors were trimmed again.
+Each Qd collector was first given an hv PMOS clamp to vss with its gate on
+vss and its well on the collector (try 11). It held the collector near
+1.33 V at ss_cold and 1.36 V at slow process, -40 C and 3.6 V, and leaked
+64 nA in operation. In the whole sign-off run that followed, the loops
+bench's chain fixture and the tone's ramped mismatch sample at ss_cold
+found no operating point ('timestep too small' on the reference's cascode
+gate replica, xq_cg1). The same chain fixture without the clamps solved.
+With the well on vdd (try 12) the fixture solves, but the body effect
+leaves the clamp off and the peak at 1.454 V.
+
+The clamp is therefore not in the design. The peak stays near 1.46 V at
+ss_cold, under the specification's 1.5 V (vce_wake row) and above the
+1.40 V aim, and stands in signoff/pending as chain_wake_vce. A clamp that
+keeps the operating point, or a bypass capacitor that does not drag the
+collector, is the next step.
