@@ -180,6 +180,22 @@ def run(text, folder, ramp=False):
     return figures
 
 
+def run_sample(text, folder):
+    """The mismatch sample from a supply ramp, else from an operating point.
+
+    Either start can fail on the reference's cascode gate replica: the old
+    seed-7 operating point hung at ss_cold, and after the reference's
+    crossing repair the ramp's zero-supply start stops at ss_cold while the
+    operating point solves. A ramp that fails does so within a minute.
+    """
+    try:
+        return run(text, folder, True)
+    except MeasureError as error:
+        print(f"tone: ramped sample failed ({error}), "
+              f"starting it from an operating point", file=sys.stderr)
+    return run(text, folder)
+
+
 def inputs(script):
     """The tone deck, header, cells and run folder of a command bench."""
     paths = loops.command_paths(script)
@@ -204,8 +220,8 @@ def main():
             sample_deck = deck(source, mismatch_header(header_text), cells)
             with ThreadPoolExecutor(max_workers=WORKERS) as pool:
                 nominal = pool.submit(run, nominal_deck, folder)
-                sample = pool.submit(run, sample_deck, folder / "mismatch",
-                                     True)
+                sample = pool.submit(run_sample, sample_deck,
+                                     folder / "mismatch")
                 nominal, sample = nominal.result(), sample.result()
     except MeasureError as error:
         print(f"tone: {error}", file=sys.stderr)

@@ -128,3 +128,38 @@ def test_ripple_refuses_a_short_or_missing_record(tmp_path):
         tone.ripple_mv(tmp_path, 200e-9)
     with pytest.raises(MeasureError):
         tone.ripple_mv(tmp_path / "none", 0)
+
+
+def test_sample_keeps_the_ramped_run(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(text, folder, ramp=False):
+        calls.append(ramp)
+        return {"thd_dbc": -40.0 if ramp else -30.0}
+
+    monkeypatch.setattr(tone, "run", fake_run)
+    assert tone.run_sample("deck", tmp_path) == {"thd_dbc": -40.0}
+    assert calls == [True]
+
+
+def test_sample_falls_back_to_the_operating_point(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(text, folder, ramp=False):
+        calls.append(ramp)
+        if ramp:
+            raise MeasureError("ngspice failed on tone")
+        return {"thd_dbc": -30.0}
+
+    monkeypatch.setattr(tone, "run", fake_run)
+    assert tone.run_sample("deck", tmp_path) == {"thd_dbc": -30.0}
+    assert calls == [True, False]
+
+
+def test_sample_fails_when_both_starts_fail(monkeypatch, tmp_path):
+    def fake_run(text, folder, ramp=False):
+        raise MeasureError("ngspice failed on tone")
+
+    monkeypatch.setattr(tone, "run", fake_run)
+    with pytest.raises(MeasureError):
+        tone.run_sample("deck", tmp_path)
