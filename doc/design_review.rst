@@ -26,7 +26,7 @@ DR1   5 degrees of excess phase per integrator       blocks cutoff        at mos
 DR2   single devices give about 20 % sigma per       blocks               gain-setting junctions built from 16        cutoff_mismatch row, 30         row met, 30 samples 43.2 to 54.8 MHz; sigma 2.97 MHz, 6.1 % against the 5 % aim (pending cutoff_sigma)
       translinear loop and 10 % on fc                cutoff_mismatch      written-out units, cutoff sigma at most     samples
                                                                           5 % at tt
-DR3   centring allocation over-committed, 39.8 and   blocks cutoff        48.8 +- 0.2 MHz at tt, +-1.2 % elsewhere,   cutoff row at three corners     cutoff met, 41.18 to 58.66 MHz; capacitors trimmed to 48.81 MHz and Q 0.7072 at tt on the schematic, the budget holds after extraction (pending centring); 38.76 and 61.93 MHz at the crossings (pending crossings)
+DR3   centring allocation over-committed, 39.8 and   blocks cutoff        48.8 +- 0.2 MHz at tt, +-1.2 % elsewhere,   cutoff row at three corners     met, 40.39 to 59.39 MHz at the corners and 40.32 to 59.54 MHz at the crossings with the extracted core, tt 48.75 MHz and Q 0.709 (section 5)
       60.0 MHz at the corners                                             Q drift at most 0.004
 DR4   PTAT Iq makes full scale 5.15 Iq cold and      risks thd, vce_tone  Iq and class-A biases temperature-flat,     thd and vce_tone rows, tone     met, fs_over_iq 3.8 to 4.7 (x2 rest current as Iq), THD -48.4 dBc worst
       3.0 Iq hot                                                          only I0 is PTAT                             bench prints fs_over_iq
@@ -54,7 +54,7 @@ The following table lists these findings.
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
 ID    Failing case                                   Severity             Fix                                         Covered by                      Met
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
-DR10  a split between the + and - paths of a         risks thd            cross copies join the matching rule,        thd row, tone bench mismatch    not met: the tone bench prints thd_mismatch_dbc at tt (seed 7: -36.5 dBc at 1.35 V; an earlier run at slow process, 3.0 V and 125 C gave -36.0 dBc), but 6 of 10 samples at tt exceed -35 dBc, -43.9 to -27.3 dBc, from about twenty group splits (failure note "Second harmonic of mismatched parts above the THD limit", pending thd_mismatch); thd row met
+DR10  a split between the + and - paths of a         risks thd            cross copies join the matching rule,        thd row, tone bench mismatch    not met: the tone bench's seed-7 sample gives -37.5 to -38.7 dBc at every corner, but 5 of 10 samples at tt exceed -35 dBc after the splitter groups were doubled (section 5, R3-3, pending thd_mismatch); thd row met
       coefficient turns the pair's common part                            h = 0, one fixed-seed mismatch sample of    figure
       into a second harmonic                                              the tone
 DR11  base current of readouts and copies is a       risks thd            compensation through npn13G2 devices that   thd row, tone at slow process   not built (pending beta_compensation); thd met without it, -43.0 dBc (before the capacitor trim) and Q 0.7048 at slow process, 3.0 V and 125 C
@@ -82,8 +82,8 @@ SR1   a reference that never starts leaves the       blocks wakeup        final 
       output at zero, so settling reads 0 ns and                          point at the same input, held within 25 %
       passes                                                              of half of full scale, and each wake must
                                                                           end inside the 1 % band
-SR2   no bench measures cutoff and peaking with      blocks cutoff,       a gyro_core configuration of kind analog    core configuration, ac deck     not built, gyro_core is not drawn
-      the extracted core, 150 fF more per node       peaking              runs the ac deck with the extracted core                                    (pending core_analog)
+SR2   no bench measures cutoff and peaking with      blocks cutoff,       a gyro_core configuration of kind analog    core configuration, ac deck     met, signoff/gyro_core.toml runs the ac deck on the extracted core, 40.39 to 59.39 MHz
+      the extracted core, 150 fF more per node       peaking              runs the ac deck with the extracted core
       moves ss_cold fc below 40 MHz                                       at every corner
 SR3   no bench lowers enable, so a second wake and   blocks wakeup,       wake bench runs on, 1 us of sleep, on and   wake and sleep benches          built, powerdown 0.038 uA after operation; second wake 104 ns worst
       sleep after operation are untested             powerdown            takes the worse wake, sleep bench starts
@@ -107,4 +107,50 @@ LR2   I0 R/T 0.989 (ss_cold) and 1.019 (ff_hot) of   blocks cutoff        cascod
       tt                                                                  offset against the emission coefficient                                     1.0036 (ff_hot); 0.991 and 1.010 at
                                                                           slope                                                                       the crossings (pending
                                                                                                                                                       ptat_crossings)
+====  =============================================  ===================  ==========================================  ==============================  =====================================
+
+5. Third review: crossings and the drawn core
+---------------------------------------------
+
+The whole circuit was run at the crossings of the temperature range with the
+process corners, and the changed plan for the cutoff, the mismatch aims and
+the core layout was reviewed again. The covering runs are the clean-clone
+sign-off run with the extracted core unless the entry says otherwise.
+
+The following table lists these findings.
+
+====  =============================================  ===================  ==========================================  ==============================  =====================================
+ID    Failing case                                   Severity             Fix                                         Covered by                      Met
+====  =============================================  ===================  ==========================================  ==============================  =====================================
+X1    the locked corners pair cold with high         blocks cutoff at     rows cutoff_crossings and                   ac bench at every corner with   met, 40.32 to 59.54 MHz over the
+      passives, so rppd's slope hides in them        the crossings        peaking_crossings at -40 and 125 C of       temp -40 and 125                three corners and both ends of the
+                                                                          every corner                                                                temperature range, peaking at most
+                                                                                                                                                      0.0013 dB
+R3-1  fast over slow at one temperature is 1.504     blocks               start-up detector base current halved,      ac bench, failure note on the   met, 1.474 (-40 C) and 1.473 (125 C)
+      and 1.513, above the window's 1.5              cutoff_crossings     beta helper load levels Q, ratio recorded   crossing cutoff                 with the extracted core; a 0.29 %
+                                                                          per attempt                                                                 supply term of the chain feeds is
+                                                                                                                                                      left (pending supply_term)
+R3-2  the PTAT offset against the emission           blocks               offset removed, a flat current into a foot  ac bench fc_norm, startup       met, fc_norm 0.937, 0.929 and 0.919
+      coefficient undoes the loops' own              cutoff_crossings     of rppd tilts I0 R/T, capacitors trimmed    bench i0rt_rel                  at -40, 27 and 125 C (tt), margins
+      cancellation of n                                                   so the extremes sit at equal margins                                        0.79 % and 0.78 %
+R3-3  larger groups cannot meet the mismatch THD     risks thd            splitter groups outside the loops doubled,  make samples, make              not met, 5 of 10 samples below -35
+      aim within the excess-phase budget                                  ten fixed-seed samples recorded per         sensitivity, tone bench         dBc after two attempts (schematic),
+                                                                          attempt                                     thd_mismatch_dbc                two thirds of the second harmonic
+                                                                                                                                                      inside the core (pending
+                                                                                                                                                      thd_mismatch)
+R3-4  seven hv NMOS in gyro_core cannot be drawn     blocks the core      follower cascodes and capacitor switches    signoff/gyro_core.toml drc and  met, zero DRC errors, LVS match of
+      from the kit's fixed cells                     configuration        moved to gyro_integ, core holds npn13G2     lvs                             256 npn13G2 and 16 cap_cmim, SIGNOFF
+                                                                          and cap_cmim only                                                           PASS
+R3-5  odd unit counts fill no common-centroid quad   minor                24 damping units and 8 cross copies a       lvs, ac bench Q                 met, Q 0.709 at tt on the extracted
+                                                                          half, capacitors trimmed again                                              core
+X2    chain Qd at 1.457 V during wake at ss_cold     risks vce_wake       twelve recorded tries; an hv PMOS clamp     wake bench vce_max_v, failure   not met, 1.474 V at ss_cold with the
+                                                                          held 1.33 V but stopped two operating       note on the Qd collector at     extracted core, under the 1.5 V row
+                                                                          points at ss_cold and was removed           wake                            (pending chain_wake_vce)
+X3    the seed-7 tone sample finds no operating      risks thd under      the sample starts from a supply ramp, and   tone bench thd_mismatch_dbc     met, the sample runs at every corner:
+      point at ss_cold and 1.65 V                    mismatch             from an operating point where the ramp                                      -38.1 dBc (tt), -38.7 and -38.6 dBc
+                                                                          fails                                                                       (ss_cold), -37.5 dBc (ff_hot)
+X4    the reference's own loops have no margin       risks stability,     PTAT, VBE, helper and kick loops in the     loops bench pm_min_deg          met, 49.9 degrees smallest (splitter,
+      shown                                          startup              loops bench, 1 pF from each helper                                          ff_hot); both helper loops had none
+                                                                          collector node to the follower collector                                    before the fix, and vbn0 no longer
+                                                                                                                                                      rings
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
