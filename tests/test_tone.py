@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def shipped_deck():
-    return (ROOT / "benches" / "tone.sp").read_text().replace("$ROOT", "/root")
+    return (ROOT / "benches" / "tone.sp").read_text().replace("$ROOT", "/project")
 
 
 # ----------------------------------------------------------------------------
@@ -29,7 +29,7 @@ def shipped_deck():
 def test_ramped_deck_powers_up_and_delays_the_tone():
     text = tone.ramped(shipped_deck())
     lines = [line.strip() for line in text.splitlines()]
-    harness = lines.index(".include /root/benches/harness.inc")
+    harness = lines.index(".include /project/benches/harness.inc")
     assert lines[harness + 1] == ".param supply_from=0"
     assert "venable  en_drive 0        pwl(0 0 10n {vdd})" in lines
     assert "sin(0 0.4 5meg 400n)" in text
