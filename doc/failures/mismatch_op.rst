@@ -66,3 +66,17 @@ ss_cold     1.65        -48.05        1.045         -41.01
 ff_hot      1.35        -52.78        1.147         -43.45
 ff_hot      1.65        -51.98        1.025         -43.45
 ==========  ==========  ============  ============  ==============
+
+3. Ramp start after the reference repair
+----------------------------------------
+
+Once the reference's crossing repair and the drawn core were in, the ramped
+sample failed at ss_cold at both common modes in the clean-clone sign-off
+run: the transient's operating point at zero supply stopped with 'timestep
+too small' on the reference's cascode gate replica (xq_cg1). A 30 ns copy
+of the same deck started from an operating point solved. The tone bench now
+tries the ramp first and, where ngspice fails on it, runs the sample from an
+operating point, and says so in its log. A ramp that fails does so within a
+minute. In the final sign-off run both ss_cold samples took the operating
+point and gave -38.7 and -38.6 dBc, and the tt and ff_hot samples kept the
+ramp (-38.1 and -37.5 dBc).
