@@ -7,7 +7,8 @@ CONFIG  = signoff/gyrologfilter.toml
 CORE    = signoff/gyro_core.toml
 JOBS   ?= 2
 
-.PHONY: test sim probes blocks crossings sensitivity samples tables layout layout-plot
+.PHONY: test sim probes blocks crossings sensitivity samples tables layout layout-plot \
+        datasheet-plots noise-snr
 
 # unit tests, both sign-off configurations, then the open items
 test:
@@ -59,3 +60,25 @@ layout:
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+
+DATASHEET = benches/datasheet.toml
+
+# response at the corners and crossings, wake-up, THD against amplitude,
+# then every curve of the datasheet
+datasheet-plots: layout-plot noise-snr
+	signoff sim $(DATASHEET) ac --samples 0 -j $(JOBS) --corner \
+	    tt,ss_cold,ff_hot,ss_hot,ff_cold,ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high
+	signoff sim $(DATASHEET) wake --corner tt,ss_cold,ff_hot -j $(JOBS)
+	signoff sim $(DATASHEET) tone --corner tt -j $(JOBS) \
+	    --at tone_level=0.1,0.25,0.5,1,1.5
+	$(PYTHON) doc/datasheet_plots.py
+
+# output noise at DC inputs of 0, 0.5 and 1 of full scale, quasi-static SNR
+noise-snr: layout
+	signoff sim $(DATASHEET) noise_level --corner tt,ss_cold,ff_hot -j $(JOBS) \
+	    --at dc_level=0,0.5,1
+	$(PYTHON) doc/noise_snr.py

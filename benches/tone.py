@@ -110,7 +110,7 @@ def ramped(text):
          r"\1\n.param supply_from=0"),
         (r"^(venable\s+en_drive\s+0\s+)\{vdd\}$",
          r"\1pwl(0 0 10n {vdd})"),
-        (r"sin\(0 0\.4 5meg\)", f"sin(0 0.4 5meg {delay})"),
+        (r"sin\(0 (\{0\.4 \* tone_level\}) 5meg\)", rf"sin(0 \1 5meg {delay})"),
         (r"^op\n", ""),
         (r"^(let x2_rest = .*)\n(wrdata rest\.txt .*)\n(tran \S+) (\S+)n (.*)$",
          lambda match: "\n".join([

@@ -4,12 +4,14 @@ gyrologfilter full-scale tone
 * ----------------------------------------------------------------------------
 
 .param vcm_in=1.5
+.param tone_level=1
 .include $ROOT/benches/harness.inc
 .include $ROOT/cells/gyrologfilter.spice
 .include $ROOT/benches/npn_nodes.inc
 
 venable  en_drive 0        {vdd}
-vdrive   drive    0        dc 0 sin(0 0.4 5meg)
+* tone_level scales the 0.4 V full-scale peak
+vdrive   drive    0        dc 0 sin(0 {0.4 * tone_level} 5meg)
 
 .option method=gear reltol=1e-4
 

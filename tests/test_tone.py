@@ -32,7 +32,7 @@ def test_ramped_deck_powers_up_and_delays_the_tone():
     harness = lines.index(".include /project/benches/harness.inc")
     assert lines[harness + 1] == ".param supply_from=0"
     assert "venable  en_drive 0        pwl(0 0 10n {vdd})" in lines
-    assert "sin(0 0.4 5meg 400n)" in text
+    assert "sin(0 {0.4 * tone_level} 5meg 400n)" in text
     assert "op" not in lines
     # the transient is longer by the rest, and the rest record follows it
     tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
@@ -46,7 +46,7 @@ def test_ramped_refuses_a_deck_it_cannot_edit():
     with pytest.raises(MeasureError):
         tone.ramped(shipped_deck().replace("\nop\n", "\n"))
     with pytest.raises(MeasureError):
-        tone.ramped(shipped_deck().replace("sin(0 0.4 5meg)", "dc 0"))
+        tone.ramped(shipped_deck().replace("sin(0 {0.4 * tone_level} 5meg)", "dc 0"))
     with pytest.raises(MeasureError):
         tone.ramped("")
 

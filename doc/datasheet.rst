@@ -1,0 +1,479 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    gyrologfilter macro datasheet
+.. ---------------------------------------------------------------------------
+
+gyrologfilter, 50 MHz class-AB log-domain low-pass filter
+=========================================================
+
+1. Description
+--------------
+
+gyrologfilter is a second-order Butterworth low-pass filter with a 50 MHz
+cutoff for an automotive lidar receiver on IHP SG13G2. It sits between the
+transimpedance stage and the ADC driver, takes a differential voltage, and
+drives the ADC driver's input with a differential current. It runs from one
+3.0 to 3.6 V supply over -40 to 125 C and sleeps between lidar frames.
+
+The filter works in the current domain on the dynamic translinear
+principle. Each state is a pair of npn13G2 collector currents x+ and x-,
+held near x+ x- = Iq^2 by cross copies, so a tone of four times the
+quiescent current Iq passes without either half cutting off. The
+integrators drive their cap_cmim capacitors through followers whose
+currents are I0 a/x, and only npn13G2 devices carry signal inside the
+loops. The integrator current I0 is PTAT, so the cutoff I0/(2 pi C VT) holds
+over temperature, while Iq and every class-A bias come from a
+temperature-flat current on the same rppd resistor.
+
+1.1 Block diagram
+~~~~~~~~~~~~~~~~~
+
+::
+
+    en ──► gyro_enable ──► pd, pd_b ──► every block
+                            │
+           gyro_ptat ──► I0 (PTAT), Iq (flat), cascode gate lines
+                            │
+    inp ─┐                  ▼
+         ├─► gyro_vtoi ─► gyro_split ─► gyro_integ x2 + gyro_core ─► gyro_out ─► outp
+    inn ─┘   (V to I)     (u+ u- = Iq^2,  (chains, followers, cross     (x2+ - x2-)  outn
+                           K nodes)        copies, cap_cmim)
+
+The macro is built from the leaf blocks below, each a hand-written SPICE
+subcircuit in cells/. The top level only connects them.
+
+===========  ==========================================================  ========================================
+Block        Function                                                    View simulated
+===========  ==========================================================  ========================================
+gyro_enable  hv inverter chain, pd and pd_b from en                      schematic
+gyro_ptat    PTAT I0 and flat Iq on rppd, start-up, cascode gate lines   schematic
+gyro_vtoi    degenerated npn pair, 2.5 kohm differential                 schematic
+gyro_split   geometric-mean splitter, K-node chains of u+ and u-         schematic
+gyro_integ   chain pair, follower cascodes and capacitor switches, x2    schematic
+gyro_core    capacitors, copies, followers, cross copies, damping sinks  extracted from layout (capacitance only)
+gyro_out     16-unit copies of x2+ and x2- into the load                 schematic
+===========  ==========================================================  ========================================
+
+1.2 Core layout
+~~~~~~~~~~~~~~~
+
+gyro_core holds the 256 npn13G2 units and 16 cap_cmim units of both
+integrators on 91940 um2. It is drawn by layout/gyro_core.py with the
+halves of each coefficient interleaved in common-centroid quads and the
+capacitors in a 4 x 4 common-centroid array inside a dummy ring. The
+sign-off run of the drawn core (section 4.1) found zero DRC errors in the
+kit's KLayout deck and an LVS match in netgen.
+
+.. figure:: plots/gyro_core_layout.png
+
+   gyro_core, drawn from build/gds/gyro_core.gds (``make layout-plot``).
+
+2. Pins
+-------
+
+The top level is ``.subckt gyrologfilter vdd vss en inp inn outp outn``,
+with the pins in the order of the table.
+
+====  =========  ==================================================
+Pin   Direction  Function
+====  =========  ==================================================
+vdd   supply     3.0 to 3.6 V
+vss   supply     ground and substrate
+en    input      enable, CMOS level referred to vdd, high enables
+inp   input      positive input, common mode 1.5 V
+inn   input      negative input
+outp  output     positive output current, into the ADC driver input
+outn  output     negative output current
+====  =========  ==================================================
+
+3. Operating conditions
+-----------------------
+
+Every testbench drives and loads the macro as the table states
+(benches/harness.inc), and every figure in this datasheet holds under
+these conditions.
+
+=================  ========================================================
+Parameter          Condition
+=================  ========================================================
+Supply             3.0 to 3.6 V, from a source of 1 ohm
+Temperature        -40 to 125 C
+Input source       50 ohm per side from the transimpedance stage
+Input common mode  1.5 V +- 0.15 V (vcm_in)
+Full scale         0.4 V peak differential, 160 uA peak differential (4 Iq)
+Load               200 ohm per side to 1.2 V with 0.5 pF per side
+Output             v(outp) - v(outn) = 200 ohm (x2+ - x2-)
+Enable             1 ns edge through 100 ohm
+=================  ========================================================
+
+The corners of the specification are given below. Slow is cold at the low
+supply with resistors and MIM capacitors high, and fast is hot at the high
+supply with both low.
+
+=======  =======  ======  =====  =================  =======
+Corner   Process  Supply  Temp   rppd and cap_cmim  HBT
+=======  =======  ======  =====  =================  =======
+tt       tt       3.3 V   27 C   typical            typical
+ss_cold  ss       3.0 V   -40 C  wcs (high)         wcs
+ff_hot   ff       3.6 V   125 C  bcs (low)          bcs
+=======  =======  ======  =====  =================  =======
+
+4. Electrical characteristics
+-----------------------------
+
+Every figure below simulates the whole macro in ngspice with gyro_core as
+extracted from its layout (capacitance only) and every other block as
+schematic, with npn13G2 self-heating off (section 6.1). The block benches
+of section 4.3 are the exception, being schematic throughout. None comes
+from the Verilog-A model.
+
+4.1 Specification rows
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives each row of the specification with its worst value and the
+spread over the runs of one ``signoff run signoff/gyrologfilter.toml``, the
+one that ``.ci/run`` made on a clean clone of the last circuit commit. It
+covers the three corners, both ends of the temperature range of each corner
+for the crossing rows, and vcm_in of 1.35 and 1.65 V where a row asks for
+it. The drawn core's own ``signoff run signoff/gyro_core.toml`` in the same
+CI run met the cutoff row on the extracted core with the same figures.
+
+=======================================  ===========  ======  ===============  ================  =====
+Row                                      Limit        Worst   Where            Spread            State
+=======================================  ===========  ======  ===============  ================  =====
+cutoff (MHz)                             40 to 60     40.39   ss_cold          40.39 to 59.39    met
+cutoff_crossings, -40 and 125 C (MHz)    40 to 60     40.32   ss_cold, 125 C   40.32 to 59.54    met
+cutoff_mismatch, 30 samples at tt (MHz)  40 to 60     41.38   sample 24        41.38 to 53.11    met
+peaking (dB)                             at most 1    0.0013  ff_hot           0.0002 to 0.0013  met
+peaking_crossings (dB)                   at most 1    0.0013  ff_hot, 125 C    0.0002 to 0.0013  met
+thd, 5 MHz full scale (dBc)              at most -35  -47.30  ss_cold, 1.65 V  -52.14 to -47.30  met
+function_tt, pulse against ideal (%)     at most 10   3.52    tt                                 met
+function, pulse against own ac (%)       at most 5    2.22    ss_cold          1.38 to 2.22      met
+vce_tone (V)                             at most 1.5  1.19    tt, 1.35 V       1.02 to 1.19      met
+vce_wake (V)                             at most 1.5  1.47    ss_cold, 1.65 V  1.26 to 1.47      met
+supply at tt (mA)                        at most 4    2.34    tt                                 met
+powerdown at ff_hot (uA)                 at most 5    0.047   ff_hot                             met
+wakeup (ns)                              at most 500  104     ss_cold, 1.35 V  84 to 104         met
+stability, phase margin (deg)            at least 45  49.9    ff_hot           49.9 to 55.3      met
+startup, reference current (uA)          at least 5   6.96    ss_cold          6.96 to 14.80     met
+dynamic_range, stretch (dB)              at least 50  52.39   ff_hot           52.39 to 53.77    met
+model, cutoff against transistors (%)    at most 5                                               open
+=======================================  ===========  ======  ===============  ================  =====
+
+The smallest phase margin is the splitter's loop, among the eight loops
+that the loops bench breaks. The dynamic range is an estimate from the idle
+.noise of the transistors, integrated from 10 kHz to 100 MHz against the
+full-scale tone (section 4.6).
+
+4.2 Small-signal response
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the ac bench at the corners, at the other end of the
+temperature range of ss_cold and ff_hot, where the rppd temperature
+coefficient puts the cutoff extremes, and at the four crossings of the
+ranges. Each figure comes from one run of ``make datasheet-plots``
+(``signoff sim benches/datasheet.toml ac``). The DC gain is the
+differential output voltage over the differential input voltage, against
+a nominal 200 ohm / 2.5 kohm = 0.080. fc_norm is the cutoff over
+I0/(2 pi C kT/q), and the excess phase is integrator 2's at 50 MHz.
+
+================  =====  ===  ====  ======  =====  ======  =====  =======  ======
+Corner            Proc.  vdd  Temp  Cutoff  Q      Peak    DC     fc_norm  Excess
+                              (C)   (MHz)          (dB)    gain            (deg)
+================  =====  ===  ====  ======  =====  ======  =====  =======  ======
+tt                tt     3.3  27    48.75   0.709  0.0006  0.078  0.929    1.29
+ss_cold           ss     3.0  -40   40.39   0.707  0.0002  0.073  0.943    1.59
+ff_hot            ff     3.6  125   59.39   0.710  0.0013  0.084  0.911    1.07
+ss_cold, 125 C    ss     3.0  125   40.32   0.709  0.0012  0.066  0.927    1.89
+ff_hot, -40 C     ff     3.6  -40   59.54   0.709  0.0006  0.090  0.932    0.93
+ss_cold_high      ss     3.6  -40   40.50   0.707  0.0002  0.073  0.943    1.58
+ff_hot_low        ff     3.0  125   59.26   0.711  0.0014  0.083  0.912    1.08
+ss_passives_low   ss     3.0  27    58.99   0.711  0.0021  0.085  0.918    1.30
+ff_passives_high  ff     3.6  27    41.00   0.707  0.0000  0.072  0.940    1.26
+================  =====  ===  ====  ======  =====  ======  =====  =======  ======
+
+The crossings ss_passives_low and ff_passives_high put slow transistors
+against low passives and fast transistors against high ones. The cutoff
+follows 1/(R C) of the kit's rppd and cap_cmim, which move +-10 % each, and
+hardly the transistors. The capacitors are trimmed so that the lowest and
+highest cutoffs (40.32 and 59.54 MHz) sit at equal margins to the window.
+
+.. figure:: plots/response_corners.png
+
+   Response over DC gain at the corners and temperature ends (left) and at
+   the crossings (right), ``make datasheet-plots``, extracted core. The band
+   marks 40 to 60 MHz.
+
+4.3 Blocks at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each block's shortest bench was run once outside CI at the four crossings
+(``make crossings``, recorded with the sign-off run of section 4.1). These
+benches simulate the blocks as schematic. The table gives the main figure
+of each.
+
+=======================================  ============  ==========  ==============  ==============
+Bench, figure                            ss, 3.6 V,    ff, 3.0 V,  ss, low         ff, high
+                                         -40 C         125 C       passives, 27 C  passives, 27 C
+=======================================  ============  ==========  ==============  ==============
+startup, reference current (uA)          6.98          14.76       11.01           9.12
+startup, I0 R/T against tt               0.981         1.024       0.995           1.004
+startup, largest VCE (V)                 0.88          0.71        0.82            0.82
+split, THD of V-to-I and splitter (dBc)  no op. point  -57.0       -54.1           -59.9
+out, transresistance (ohm)               199.7         198.9       199.3           199.6
+out, largest VCE (V)                     0.78          0.74        0.70            0.68
+integ, cutoff of schematic core (MHz)    44.80         67.46       66.94           45.29
+integ, THD (dBc)                         -47.3         -52.1       -46.1           -52.3
+sleep, supply current (uA)               0.00002       0.037       0.0009          0.0039
+=======================================  ============  ==========  ==============  ==============
+
+The integ bench reads the schematic core, whose capacitors are trimmed for
+the extracted layout's wiring, so its cutoff is about 8 % above the
+filter's. The split bench at slow process, -40 C and 3.6 V found no
+operating point (section 7).
+
+4.4 Distortion
+~~~~~~~~~~~~~~
+
+The table gives THD against the amplitude of a 5 MHz tone at tt, from one
+run of ``make datasheet-plots`` (``signoff sim benches/datasheet.toml tone
+--at tone_level=...``) on the corner's nominal models. The tone at 1.5
+times full scale checks the input knee of the Verilog-A model.
+
+=========  ==========  ======  ===========  ===========  ==========
+Tone peak  Input peak  THD     Output peak  Largest VCE  Largest x1
+(of f.s.)  (V)         (dBc)   over Iq      (V)          product
+=========  ==========  ======  ===========  ===========  ==========
+0.1        0.04        -76.92  0.39         0.87         1.04
+0.25       0.10        -64.68  0.98         0.91         1.23
+0.5        0.20        -55.75  1.94         0.98         1.81
+1          0.40        -49.03  3.85         1.13         3.55
+1.5        0.60        -31.94  5.54         2.52         5.52
+=========  ==========  ======  ===========  ===========  ==========
+
+The output peak is read from the load current over the rest current of one
+half of x2, and the x1 product is its largest value over its rest value.
+Above full scale the V-to-I runs out of class-A current. At 1.5 times full
+scale the cascode of its falling side turns off, the output clips, and the
+input pair's collectors rise to 2.52 V VCE, above the specification's
+1.5 V, which the specification holds at full scale only. Inputs above full
+scale are therefore outside the safe range (section 7, overdrive_vce).
+
+.. figure:: plots/thd_amplitude.png
+
+   THD against tone amplitude at tt, 5 MHz, ``make datasheet-plots``,
+   extracted core.
+
+Under mismatch the second harmonic of splits between the + and - groups of
+npn13G2 units dominates. The tone bench runs one fixed mismatch sample
+(seed 7) beside each nominal tone, and in the sign-off run it gave -38.1 dBc
+at tt, -38.7 and -38.6 dBc at ss_cold and -37.5 dBc at ff_hot. Ten samples
+at tt (``make samples``, schematic core, before the core was drawn) gave
+-42.3 to -25.0 dBc, five of them above -35 dBc. No row of the specification
+holds THD under mismatch (section 7, thd_mismatch).
+
+4.5 Wake-up
+~~~~~~~~~~~
+
+The wake bench sleeps the macro, raises en with a 1 ns edge at 100 ns and
+again at 1700 ns after a second sleep, with a half-scale DC input. The table
+gives the time to settle within 1 % of full scale of the enabled output,
+from one run of ``make datasheet-plots`` (``signoff sim
+benches/datasheet.toml wake``, vcm_in 1.5 V). The wakeup row of section 4.1
+holds the same bench at vcm_in of 1.35 and 1.65 V.
+
+=======  ==========  ===========  ===========  ===========
+Corner   First wake  Second wake  Final value  Largest VCE
+         (ns)        (ns)         (mV)         (V)
+=======  ==========  ===========  ===========  ===========
+tt       91.8        87.2         15.50        1.30
+ss_cold  104.1       101.0        14.38        1.47
+ff_hot   84.2        80.2         16.64        1.26
+=======  ==========  ===========  ===========  ===========
+
+The output stays near zero for 70 to 86 ns after en rises, while the
+reference and the bias lines start, then overshoots its final value by 14 %
+(ff_hot) to 27 % (ss_cold) before it settles. The largest VCE during wake is
+on the chain junctions Qd at ss_cold, under the specification's 1.5 V
+(section 7, chain_wake_vce).
+
+.. figure:: plots/wake.png
+
+   Differential output through two wake-ups (left) and the first one
+   (right) at the corners, ``make datasheet-plots``, extracted core.
+
+4.6 Noise
+~~~~~~~~~
+
+ngspice .noise gives the differential output noise at a DC operating point.
+The table comes from ``make noise-snr`` (``signoff sim
+benches/datasheet.toml noise_level`` at DC inputs of 0, 0.5 and 1 of full
+scale), integrated from 10 kHz to 100 MHz, and is kept in
+doc/results/noise_snr.txt. The idle dynamic range is the full-scale tone
+over the noise at zero input.
+
+=======  =========  =======  ========  ===============
+Corner   DC input   Gain at  Noise     Density at
+         (of f.s.)  5 MHz    (uV rms)  1 MHz (nV/rtHz)
+=======  =========  =======  ========  ===============
+tt       0          0.0781   48.61     6.05
+tt       0.5        0.0767   57.57     7.27
+tt       1          0.0752   73.02     9.34
+ss_cold  0          0.0725   42.01     5.55
+ss_cold  0.5        0.0709   51.41     6.94
+ss_cold  1          0.0693   66.88     9.19
+ff_hot   0          0.0836   56.81     6.66
+ff_hot   0.5        0.0826   65.19     7.72
+ff_hot   1          0.0814   80.29     9.59
+=======  =========  =======  ========  ===============
+
+The idle dynamic range, from the same runs, is 53.14 dB at tt, 53.77 dB at
+ss_cold and 52.39 dB at ff_hot, the figures of the dynamic_range row in
+section 4.1.
+
+In class AB the shot noise on the capacitor nodes grows with the halves of
+each state, so the noise during a tone is larger than at idle. The SNR of a
+5 MHz tone is therefore estimated quasi-statically. The noise power at the
+three DC levels is taken as linear in the magnitude of the input between
+them, averaged over one period of the tone, and set against the tone's rms
+output. This is an estimate, because ngspice has no periodic noise analysis.
+The table gives it for tones of half and full scale.
+
+=======  ============  ===============  ===============
+Corner   Idle dynamic  SNR, half-scale  SNR, full-scale
+         range (dB)    tone (dB)        tone (dB)
+=======  ============  ===============  ===============
+tt       53.14         46.13            50.82
+ss_cold  53.77         46.56            51.06
+ff_hot   52.39         45.57            50.45
+=======  ============  ===============  ===============
+
+At full scale the quasi-static SNR is 1.9 to 2.7 dB below the idle dynamic
+range and stays above 50 dB at every corner.
+
+.. figure:: plots/noise.png
+
+   Output noise density at idle for each corner and at DC inputs of 0.5 and
+   1 of full scale at tt (left), and the quasi-static SNR of a 5 MHz tone
+   against its amplitude (right), ``make noise-snr``, extracted core.
+
+4.7 Transient response
+~~~~~~~~~~~~~~~~~~~~~~
+
+A 4 ns full-scale Gaussian pulse, the lidar return, is held against an
+ideal 50 MHz Butterworth of the same DC gain and against the run's own ac
+response, with the best-fit latency removed. The function rows of section
+4.1 give the peak errors.
+
+.. figure:: plots/pulse.png
+
+   Pulse response at tt against the ideal Butterworth, ``make sim``,
+   extracted core.
+
+5. Cutoff under mismatch
+------------------------
+
+The untrimmed window of 40 to 60 MHz holds mismatch at the typical corner
+only. The kit's rppd and cap_cmim take 1.494 of the window's 1.5:1 between
+ss_cold and ff_hot, so any mismatch spread at those corners crosses the
+window's edge. Q under mismatch is most of the spread. The table gives the
+cutoff distribution from fixed-seed samples of the ac bench with the
+extracted core.
+
+=======  =======  ======  ==============  =============  ==================================================================================
+Corner   Samples  Solved  Cutoff (MHz)    Outside 40 to  Run
+                                          60 MHz
+=======  =======  ======  ==============  =============  ==================================================================================
+tt       30       30      41.38 to 53.11  0              ``signoff run signoff/gyrologfilter.toml``, row cutoff_mismatch
+ss_cold  10       8       35.97 to 42.58  3 below 40     ``signoff sim signoff/gyrologfilter.toml ac --corner ss_cold,ff_hot --samples 10``
+ff_hot   10       10      52.65 to 62.41  6 above 60     the same run
+=======  =======  ======  ==============  =============  ==================================================================================
+
+At tt the cutoff sigma is 3.35 MHz, 6.9 % of the mean of 48.9 MHz, and Q
+spans 0.646 to 0.758. At ss_cold two of the ten samples found no operating
+point in that run. A production trim of the cutoff needs the capacitor
+bank of the later short-range mode.
+
+6. Application notes
+--------------------
+
+6.1 Simulating the macro
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Include cells/gyrologfilter.spice after the leaf cells of cells/, and take
+gyro_core from build/pex/gyro_core.spice, which ``make layout`` draws,
+extracts and writes. Magic's netlist drops the self-heating switch from
+every npn13G2, and layout/selft.py puts ``selft={hbt_selft}`` back in that
+copy. Use the kit's corner libraries for MOS, HBT, rppd and cap_cmim.
+
+Set ``.param hbt_selft=0`` after the cells. Every cell defines
+hbt_selft=1, the kit's default, but with self-heating on the whole macro
+finds no DC operating point at tt or ss_cold. The kit's npn13G2 thermal
+network stalls Newton iteration at near-zero current and at -40 C, and no
+unit dissipates more than about 40 uW, which heats it by about 0.5 K. Every
+figure in this datasheet is simulated with self-heating off. A
+simulation with the kit's default self-heating is not characterised yet
+(section 7).
+
+The testbenches run with ``.option method=gear reltol=1e-4`` and one
+thread. .noise needs the default sparse solver, because KLU breaks it.
+
+6.2 Source and load
+~~~~~~~~~~~~~~~~~~~
+
+Drive inp and inn through 50 ohm each from a common mode of 1.5 V and load
+outp and outn with 200 ohm each to 1.2 V and 0.5 pF each, as in section 3.
+The output is a current, so the differential output voltage is 200 ohm
+times x2+ - x2-, about 32 mV peak at full scale. Feed vdd through no more
+than the 1 ohm of the testbenches, and drive en through 100 ohm with a
+1 ns edge.
+
+7. Open items
+-------------
+
+The items below are open at this revision, each under its key in
+signoff/pending. No limit of the specification is eased by any of them.
+
+=================  ==========================================================================================
+Item               State
+=================  ==========================================================================================
+model              the Verilog-A model and its command bench are not built, so the model row is open
+faults             the two circuit faults are not planted, and the layout fault of gyro_core is caught by LVS
+extracted_selft    Magic's netlist drops selft, which layout/selft.py restores in a copy
+crossings          the split bench found no operating point at ss, 3.6 V, -40 C
+delay_budget       V-to-I and splitter add about 600 ps at 50 MHz against 50 ps, removed as latency
+current_budget     gyro_split draws 1.01 mA against its 0.30 mA target, the macro 2.34 mA against 4 mA
+cutoff_sigma       30 samples at tt give 6.9 % cutoff sigma against the 5 % aim, row met
+excess_phase       integrator 1's part of the loop is not measured on its own
+thd_mismatch       5 of 10 mismatch samples of the full-scale tone below -35 dBc against an aim of 8
+beta_compensation  base-current compensation of the capacitor nodes is not built
+table_tests        tables/sweep.py has no tests of its gm, beta, fT and re figures
+chain_wake_vce     chain junctions Qd reach 1.474 V during wake at ss_cold against an aim of 1.40 V
+supply_term        I0 moves 0.29 % between 3.0 and 3.6 V at tt
+overdrive_vce      at 1.5 times full scale the V-to-I pair reaches 2.52 V VCE and THD -31.94 dBc
+=================  ==========================================================================================
+
+The self-heating default (section 6.1) and the operating points of the ten
+mismatch samples at ss_cold (section 5) are open as well.
+
+8. Model and long sweeps
+------------------------
+
+The system model is the state equations of the filter in Verilog-A,
+compiled by OpenVAF. Its cutoff, Q, cubic coefficient and supply current
+come from block runs at the same corner, and its cutoff is held against
+the transistors' by the model row of section 4.1. Every figure of this
+section comes from the model and names the make target that ran it. The
+model's input knee is checked against the transistor tone at 1.5 times full
+scale of section 4.4, which gave -31.94 dBc at tt.
+
+The table lists the long sweeps that run on the model.
+
+==============================  =================================  =======
+Sweep                           Range                              State
+==============================  =================================  =======
+THD against amplitude           0.1 to 1.5 of full scale, 5 MHz    not run
+THD against frequency           1 to 30 MHz, full scale            not run
+Two-tone intermodulation                                           not run
+Long spectrum                                                      not run
+Dynamic range from idle .noise  transistors' output noise density  not run
+==============================  =================================  =======
