@@ -8,7 +8,7 @@ CORE    = signoff/gyro_core.toml
 JOBS   ?= 2
 
 .PHONY: test sim probes blocks crossings sensitivity samples tables layout layout-plot \
-        datasheet-plots noise-snr
+        datasheet-plots noise-snr model-check
 
 # unit tests, both sign-off configurations, then the open items
 test:
@@ -82,3 +82,8 @@ noise-snr: layout
 	signoff sim $(DATASHEET) noise_level --corner tt,ss_cold,ff_hot -j $(JOBS) \
 	    --at dc_level=0,0.5,1
 	$(PYTHON) doc/noise_snr.py
+
+# model bench at one corner, its cutoff from block runs against the window
+MODEL_CORNER ?= ff_hot
+model-check: layout
+	$(PYTHON) model/check.py $(MODEL_CORNER)

@@ -35,8 +35,8 @@ KNEE_A         = 240e-6        # class-A limit of u in the model
 CORE_SWEEP     = "dec 50 1meg 1g"
 FILTER_SWEEP   = "dec 40 100k 10g"
 PHASE_LIMIT    = 30.0          # deg, largest excess phase taken as real
-SINK_UNITS     = 24            # damping sink of one x1 half
-FOLLOWER_UNITS = 16            # follower of one x1 half
+SINK_NODES     = ("c1p", "vbn0", "vss")   # damping sink of C1+, C B E
+FOLLOWER_NODES = ("f_x1", "k_2n", "c1p")  # follower of the x2 chain onto C1+
 PROBE_UNITS    = 4             # P units per I0 or Iq
 HOLD_IQ        = 40e-6         # held follower node of the split bench
 WORKERS        = 2
@@ -136,6 +136,28 @@ def damping(sink, follower, x1_plus, x2_minus):
         ((sink, "sink"), (follower, "follower"), (x1_plus, "x1_plus"),
          (x2_minus, "x2_minus")))
     return sink / (follower * x1_plus / x2_minus)
+
+
+def core_units(cells, nodes):
+    """npn13G2 units of gyro_core whose collector, base and emitter are nodes.
+
+    The damping ratio scales one replica unit by the units that the simulated
+    netlist holds, so a core drawn with another count is measured as it is.
+    """
+    match = re.search(r"^\.subckt\s+gyro_core\b(.*?)^\.ends", cells,
+                      flags=re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not match:
+        raise MeasureError("no gyro_core subcircuit in the netlist")
+    wanted = tuple(node.lower() for node in nodes)
+    count = 0
+    for line in match.group(1).splitlines():
+        words = line.lower().split()
+        if len(words) >= 6 and words[0].startswith("x") and "npn13g2" in words:
+            if tuple(words[1:4]) == wanted:
+                count += 1
+    if count == 0:
+        raise MeasureError(f"no gyro_core unit on {' '.join(nodes)}")
+    return count
 
 
 def _at(freq, values, at_hz):
@@ -457,12 +479,13 @@ def read_complex(path, count):
     return freq, [values[2 * k] + 1j * values[2 * k + 1] for k in range(count)]
 
 
-def core_figures(folder):
+def core_figures(folder, cells):
     (enable, reference, integrators, out, e1p, e1n, e2p, e2n, sink, follower,
      outp, outn, unit0, unitq) = read_row(folder / "core_op.txt", 14)
     i0 = PROBE_UNITS * unit0
     figures = {
-        "d": damping(SINK_UNITS * abs(sink), FOLLOWER_UNITS * abs(follower),
+        "d": damping(core_units(cells, SINK_NODES) * abs(sink),
+                     core_units(cells, FOLLOWER_NODES) * abs(follower),
                      e1p, e2n),
         "i0_ua": i0 * 1e6,
         "idd_core_ma": (enable + reference + integrators + out) * 1e3,
@@ -598,7 +621,8 @@ def main():
 
     try:
         osdi = compile_model(folder)
-        runs = {"core": (core_deck(header, cells), core_figures),
+        runs = {"core": (core_deck(header, cells),
+                         lambda path: core_figures(path, cells)),
                 "split": (split_deck(header, cells), split_figures),
                 "ac": (filter_ac_deck(header_text, cells), filter_ac_figures),
                 "tone": (filter_tone_deck(header_text, cells),

@@ -252,3 +252,38 @@ def test_compose_puts_the_common_mode_ahead_of_the_header():
     assert lines[:3] == ["title", ".param vcm_in=1.5", ".param vcm_in=1.35"]
     with pytest.raises(MeasureError):
         model.compose("title\n.end\n", "* header", "* cells")
+
+
+# ----------------------------------------------------------------------------
+# Unit count of the simulated core
+# ----------------------------------------------------------------------------
+
+CORE_TEXT = """
+.subckt other c1p vbn0 vss
+X1 c1p vbn0 vss vss npn13g2 nx=1
+.ends other
+.subckt gyro_core vss c1p vbn0 f_x1 k_2n
+X1 c1p vbn0 vss vss npn13g2 nx=1 selft={hbt_selft}
+xq_dm1p_2    c1p       vbn0      vss       vss       npn13G2 Nx=1
+X3 vbn0 c1p vss vss npn13g2 nx=1
+X4 f_x1 k_2n c1p vss npn13g2 nx=1
+.ends gyro_core
+"""
+
+
+def test_core_units_counts_only_gyro_core_and_terminal_order():
+    assert model.core_units(CORE_TEXT, model.SINK_NODES) == 2
+    assert model.core_units(CORE_TEXT, model.FOLLOWER_NODES) == 1
+
+
+def test_core_units_of_the_schematic():
+    text = (Path(__file__).resolve().parents[1] / "cells" / "gyro_core.spice").read_text()
+    assert model.core_units(text, model.SINK_NODES) == 24
+    assert model.core_units(text, model.FOLLOWER_NODES) == 16
+
+
+def test_core_units_without_core_or_units_fail():
+    with pytest.raises(MeasureError):
+        model.core_units(".subckt other a b\n.ends other\n", model.SINK_NODES)
+    with pytest.raises(MeasureError):
+        model.core_units(CORE_TEXT, ("c1n", "vbn0", "vss"))
