@@ -7,7 +7,8 @@ CONFIG  = signoff/gyrologfilter.toml
 CORE    = signoff/gyro_core.toml
 JOBS   ?= 2
 
-.PHONY: test sim probes blocks crossings sensitivity samples tables layout layout-plot
+.PHONY: test sim probes blocks crossings sensitivity samples tables layout layout-plot \
+        model model-bench model-sweeps
 
 # unit tests, both sign-off configurations, then the open items
 test:
@@ -59,3 +60,19 @@ layout:
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py
+
+# Verilog-A model, compiled by hand
+model:
+	mkdir -p build/model
+	openvaf model/gyrologfilter.va -o build/model/gyrologfilter.osdi
+
+# model bench at every corner, its parameters from block runs
+model-bench: layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 1
+
+# long sweeps on the model, parameters from one model bench run at tt
+MODEL_PARAMS = build/signoff/gyrologfilter.sim.model/spec/model/tt/model.params
+model-sweeps: layout
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) model/sweeps.py $(MODEL_PARAMS) --run "the model bench at tt (signoff sim $(CONFIG) model --corner tt)"
+	$(PYTHON) model/plot.py

@@ -59,7 +59,7 @@ def one_period(t, y, frequency, start, harmonics=3, points=512):
     frequency = measure._scalar(frequency, "frequency")
     start = measure._scalar(start, "start", positive=False)
     period = 1 / frequency
-    if start < t[0] or start + period > t[-1] * (1 + 1e-12):
+    if start < t[0] or start + period > t[-1] + 1e-6 * period:
         raise MeasureError(f"record {t[0]:.4g} to {t[-1]:.4g} s does not hold "
                            f"the period from {start:.4g} s")
     inside = (t >= start) & (t <= start + period)

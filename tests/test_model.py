@@ -252,3 +252,49 @@ def test_compose_puts_the_common_mode_ahead_of_the_header():
     assert lines[:3] == ["title", ".param vcm_in=1.5", ".param vcm_in=1.35"]
     with pytest.raises(MeasureError):
         model.compose("title\n.end\n", "* header", "* cells")
+
+
+# ----------------------------------------------------------------------------
+# Model sweeps
+# ----------------------------------------------------------------------------
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import sweeps  # noqa: E402
+
+
+def test_harmonic_figures_of_a_known_cubic():
+    t, y = tone_record(FULL, 2e5, start=0.0, length=300e-9)
+    thd, hd3, _ = sweeps.harmonic_figures(t, y, TONE)
+    expected = 20 * np.log10((2e5 * FULL ** 2 / 4) / (1 + 3 * 2e5 * FULL ** 2 / 4))
+    assert hd3 == pytest.approx(expected, abs=0.05)
+    assert thd == pytest.approx(expected, abs=0.05)
+
+
+def test_two_tone_im3_of_a_known_cubic():
+    low, high = sweeps.TWO_TONE_HZ
+    t = np.arange(0, 1.1e-6, 0.1e-9)
+    u = FULL / 2 * (np.sin(2 * np.pi * low * t) + np.sin(2 * np.pi * high * t))
+    im3 = sweeps.two_tone_figures(t, u + 2e5 * u ** 3)
+    # 3/4 a3 A^3 against A for two tones of amplitude A
+    assert im3 == pytest.approx(20 * np.log10(0.75 * 2e5 * (FULL / 2) ** 2), abs=0.1)
+
+
+def test_spectrum_refuses_a_short_record():
+    t, y = tone_record(FULL, length=200e-9)
+    with pytest.raises(MeasureError):
+        sweeps.spectrum(t, y, TONE, sweeps.LEAD_S)
+
+
+def test_read_parameters_takes_the_bench_file_and_refuses_garbage(tmp_path):
+    path = tmp_path / "model.params"
+    path.write_text("# at tt\nfc 4.8e7\nq 0.71\na3 -1.6e5\nrin 2530\n"
+                    "iq 4e-5\ngain 0.98\n")
+    assert sweeps.read_parameters(path)["a3"] == pytest.approx(-1.6e5)
+    path.write_text("fc 4.8e7\nq 0.71\n")
+    with pytest.raises(MeasureError):
+        sweeps.read_parameters(path)
+    path.write_text("fc 4.8e7 Hz\nq 0.71\na3 0\nrin 2530\niq 4e-5\ngain 1\n")
+    with pytest.raises(MeasureError):
+        sweeps.read_parameters(path)
+    with pytest.raises(MeasureError):
+        sweeps.read_parameters(tmp_path / "missing.params")
