@@ -7,7 +7,8 @@ CONFIG  = signoff/gyrologfilter.toml
 CORE    = signoff/gyro_core.toml
 JOBS   ?= 2
 
-.PHONY: test sim probes blocks crossings sensitivity samples tables layout layout-plot
+.PHONY: test sim probes blocks crossings sensitivity samples samples-corners \
+        selfheating tables layout layout-plot
 
 # unit tests, both sign-off configurations, then the open items
 test:
@@ -46,6 +47,18 @@ sensitivity:
 # full-scale tone on ten mismatch samples, typical corner
 samples:
 	TONE_WORKERS=1 signoff sim $(CONFIG) tone --corner tt --at vcm_in=1.35 --samples 10 -j $(JOBS)
+
+# ac bench on ten mismatch samples at the slow and fast corners, drawn core
+# as extracted
+samples-corners: layout
+	signoff sim $(CONFIG) ac --corner ss_cold,ff_hot --samples 10 -j $(JOBS) \
+	    --out build/samples_corners
+
+# ac bench and a power-up from 0 V with the kit's self-heating on, typical
+# corner, drawn core as extracted
+selfheating: layout
+	signoff sim benches/selfheating.toml ac powerup --corner tt --at hbt_selft=1 \
+	    -j $(JOBS) --out build/selfheating
 
 tables:
 	$(PYTHON) tables/sweep.py

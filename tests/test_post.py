@@ -61,6 +61,44 @@ def test_probe_files_are_current():
         "run python3 benches/netlist.py"
 
 
+def test_hint_nets_of_hierarchy():
+    subckts = netlist.parse((CASES / "hierarchy.spice").read_text())
+    assert netlist.hint_nets(subckts) == ["en", "inp", "inn", "outp", "outn",
+                                          "xdut.mid"]
+
+
+def test_flatten_nets_finds_inner_nets():
+    text = (".subckt leaf a\nxq1 a inner 0 0 npn13G2\n.ends\n"
+            ".subckt top p\nxl1 p leaf\nxl2 middle leaf\n"
+            "xr middle p rppd\n.ends\n")
+    nets = netlist.flatten_nets(netlist.parse(text), "top", "xdut", ["port"])
+    assert nets == {"xdut.middle", "xdut.xl1.inner", "xdut.xl2.inner"}
+
+
+def test_flatten_nets_refuses_wrong_port_count():
+    subckts = netlist.parse((CASES / "hierarchy.spice").read_text())
+    with pytest.raises(MeasureError):
+        netlist.flatten_nets(subckts, "gyrologfilter", "xdut", ["vdd"])
+
+
+def test_hint_files_are_current():
+    nets = netlist.hint_nets()
+    assert netlist.HINTS.read_text() == netlist.hints_text(nets), \
+        "run python3 benches/netlist.py"
+    assert netlist.HINTS_CONTROL.read_text() == \
+        netlist.hints_control_text(nets), "run python3 benches/netlist.py"
+    assert "xdut.xreference.core_g" in nets
+
+
+def test_hint_text_pairs_names():
+    text = netlist.hints_text(["a", "xdut.b"])
+    assert ".nodeset v(xdut.b)={hint_1}" in text
+    control = netlist.hints_control_text(["a", "xdut.b"])
+    assert "let trace = v(xdut.b)\nlet last = trace[length(trace) - 1]\n" \
+           "alterparam hint_1 = $&last" in control
+    assert ".control" not in control
+
+
 def test_probe_text_expressions():
     hbts = [netlist.Hbt("x.q1", "c", "e"), netlist.Hbt("x.q2", "c", "0")]
     text = netlist.probe_text(hbts)
