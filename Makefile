@@ -56,10 +56,10 @@ samples-corners: layout
 	    --out build/samples_corners
 
 # ac bench and a power-up from 0 V with the kit's self-heating on, typical
-# corner, drawn core as extracted
+# corner, drawn core as extracted; the decks set hbt_selft=1 after the harness
 selfheating: layout
-	signoff sim benches/selfheating.toml ac powerup --corner tt --at hbt_selft=1 \
-	    -j $(JOBS) --out build/selfheating
+	signoff sim benches/selfheating.toml ac powerup --corner tt -j 2 \
+	    --out build/selfheating
 
 tables:
 	$(PYTHON) tables/sweep.py

@@ -578,7 +578,8 @@ def run_deck(text, folder, name):
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
                                 capture_output=True, text=True,
-                                timeout=RUN_LIMIT_S)
+                                timeout=RUN_LIMIT_S,
+                                env={**os.environ, "ROOT": str(ROOT)})
     except subprocess.TimeoutExpired as error:
         raise MeasureError(f"ngspice on {name} ran past {RUN_LIMIT_S} s") \
             from error

@@ -156,13 +156,14 @@ wakeup (ns)                              at most 500  104     ss_cold, 1.35 V  8
 stability, phase margin (deg)            at least 45  49.9    ff_hot           49.9 to 55.3      met
 startup, reference current (uA)          at least 5   6.96    ss_cold          6.96 to 14.80     met
 dynamic_range, stretch (dB)              at least 50  52.39   ff_hot           52.39 to 53.77    met
-model, cutoff against transistors (%)    at most 5                                               open
+model, cutoff against transistors (%)    at most 5    0.45    ss_cold          0.18 to 0.45      met
 =======================================  ===========  ======  ===============  ================  =====
 
 The smallest phase margin is the splitter's loop, among the eight loops
 that the loops bench breaks. The dynamic range is an estimate from the idle
 .noise of the transistors, integrated from 10 kHz to 100 MHz against the
-full-scale tone (section 4.6).
+full-scale tone (section 4.6). The model row comes from the model bench
+runs of section 8.1, which were made after that sign-off run.
 
 4.2 Small-signal response
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -384,13 +385,14 @@ Corner   Samples  Solved  Cutoff (MHz)    Outside 40 to  Run
                                           60 MHz
 =======  =======  ======  ==============  =============  ==================================================================================
 tt       30       30      41.38 to 53.11  0              ``signoff run signoff/gyrologfilter.toml``, row cutoff_mismatch
-ss_cold  10       8       35.97 to 42.58  3 below 40     ``signoff sim signoff/gyrologfilter.toml ac --corner ss_cold,ff_hot --samples 10``
+ss_cold  10       10      35.97 to 42.58  4 below 40     ``make samples-corners`` (``signoff sim signoff/gyrologfilter.toml ac --corner ss_cold,ff_hot --samples 10``)
 ff_hot   10       10      52.65 to 62.41  6 above 60     the same run
 =======  =======  ======  ==============  =============  ==================================================================================
 
 At tt the cutoff sigma is 3.35 MHz, 6.9 % of the mean of 48.9 MHz, and Q
-spans 0.646 to 0.758. At ss_cold two of the ten samples found no operating
-point in that run. A production trim of the cutoff needs the capacitor
+spans 0.646 to 0.758. At ss_cold and ff_hot Q spans 0.655 to 0.751, and
+every sample solved with the ac bench's operating point hints (section 6.1).
+doc/samples_corners.txt lists each sample. A production trim of the cutoff needs the capacitor
 bank of the later short-range mode.
 
 6. Application notes
@@ -405,14 +407,19 @@ extracts and writes. Magic's netlist drops the self-heating switch from
 every npn13G2, and layout/selft.py puts ``selft={hbt_selft}`` back in that
 copy. Use the kit's corner libraries for MOS, HBT, rppd and cap_cmim.
 
-Set ``.param hbt_selft=0`` after the cells. Every cell defines
-hbt_selft=1, the kit's default, but with self-heating on the whole macro
-finds no DC operating point at tt or ss_cold. The kit's npn13G2 thermal
-network stalls Newton iteration at near-zero current and at -40 C, and no
-unit dissipates more than about 40 uW, which heats it by about 0.5 K. Every
-figure in this datasheet is simulated with self-heating off. A
-simulation with the kit's default self-heating is not characterised yet
-(section 7).
+Set ``.param hbt_selft=0`` after the cells, as every testbench does, or
+keep the kit's self-heating and give the operating point .nodeset values
+for every net of the macro from the end of a supply ramp from 0 V (``uic``),
+as the ac bench does (benches/op_hints.inc and benches/op_hints.ctl). Every
+cell defines hbt_selft=1, the kit's default, but with self-heating on the
+plain operating point of the macro fails without those hints, at the
+reference's cascode-gate replica xq_cg1. No unit dissipates more than
+about 40 uW, which heats it by about 0.5 K, so every other figure in this
+datasheet is simulated with self-heating off. With self-heating on at tt
+(``make selfheating``) the ac bench with the ramp hints gives 48.665 MHz
+and Q 0.7078, and a power-up from 0 V settles to 1 % in 85.6 ns and steps
+between half scales with 4.50 % overshoot and a 7.09 ns fall. Self-heating
+on has been run at tt only.
 
 The testbenches run with ``.option method=gear reltol=1e-4`` and one
 thread. .noise needs the default sparse solver, because KLU breaks it.
@@ -436,8 +443,6 @@ signoff/pending. No limit of the specification is eased by any of them.
 =================  ==========================================================================================
 Item               State
 =================  ==========================================================================================
-model              the Verilog-A model and its command bench are not built, so the model row is open
-faults             the two circuit faults are not planted, and the layout fault of gyro_core is caught by LVS
 extracted_selft    Magic's netlist drops selft, which layout/selft.py restores in a copy
 crossings          the split bench found no operating point at ss, 3.6 V, -40 C
 delay_budget       V-to-I and splitter add about 600 ps at 50 MHz against 50 ps, removed as latency
@@ -450,30 +455,73 @@ table_tests        tables/sweep.py has no tests of its gm, beta, fT and re figur
 chain_wake_vce     chain junctions Qd reach 1.474 V during wake at ss_cold against an aim of 1.40 V
 supply_term        I0 moves 0.29 % between 3.0 and 3.6 V at tt
 overdrive_vce      at 1.5 times full scale the V-to-I pair reaches 2.52 V VCE and THD -31.94 dBc
+model_hd3          the model's HD3 at 5 MHz is 3 to 29 dB below the transistors', and its knee bends late
 =================  ==========================================================================================
-
-The self-heating default (section 6.1) and the operating points of the ten
-mismatch samples at ss_cold (section 5) are open as well.
 
 8. Model and long sweeps
 ------------------------
 
-The system model is the state equations of the filter in Verilog-A,
-compiled by OpenVAF. Its cutoff, Q, cubic coefficient and supply current
-come from block runs at the same corner, and its cutoff is held against
-the transistors' by the model row of section 4.1. Every figure of this
-section comes from the model and names the make target that ran it. The
-model's input knee is checked against the transistor tone at 1.5 times full
-scale of section 4.4, which gave -31.94 dBc at tt.
+The system model, model/gyrologfilter.va, holds the filter as its state
+equations in Verilog-A and is compiled by OpenVAF. Its cutoff, Q, cubic
+coefficient and supply current come from block runs at the same corner,
+never from the filter's own ac run, and the model row holds its -3 dB
+frequency against the transistors'. The model, its parameters and its
+sources are described in doc/model.rst.
 
-The table lists the long sweeps that run on the model.
+8.1 Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-==============================  =================================  =======
-Sweep                           Range                              State
-==============================  =================================  =======
-THD against amplitude           0.1 to 1.5 of full scale, 5 MHz    not run
-THD against frequency           1 to 30 MHz, full scale            not run
-Two-tone intermodulation                                           not run
-Long spectrum                                                      not run
-Dynamic range from idle .noise  transistors' output noise density  not run
-==============================  =================================  =======
+The table gives one run of the model bench at each corner (``make
+model-bench``, ``signoff sim signoff/gyrologfilter.toml model``). The filter
+figures are the extracted core with the other blocks schematic, and the
+model figures come from the model.
+
+=============================  ========  ========  ========
+Figure                         tt        ss_cold   ff_hot
+=============================  ========  ========  ========
+fc_error_pct (at most 5)       0.40      0.45      0.18
+-3 dB frequency, filter (MHz)  48.753    40.393    59.394
+-3 dB frequency, model (MHz)   48.559    40.212    59.285
+Q, filter                      0.709     0.707     0.710
+Q, model                       0.717     0.714     0.720
+HD3 at 5 MHz, filter (dBc)     -49.5     -48.0     -52.3
+HD3 at 5 MHz, model (dBc)      -59.4     -77.4     -55.4
+Supply, filter (mA)            2.340     1.911     2.959
+Supply error, model (%)        -0.013    -0.008    -0.016
+=============================  ========  ========  ========
+
+The model's third harmonic is 3 to 29 dB below the transistors'. The cubic
+coefficient holds only the part of the V-to-I and splitter distortion that
+is in phase with a cubic term, and the integrators' own distortion is not
+modelled. At 1.5 times full scale one transistor tone at tt gave -31.9 dBc
+of THD against -36.1 dBc from the model, so the model's knee bends later
+than the V-to-I, which clips there (section 4.4). Both stand as open items
+(model_hd3).
+
+8.2 Long sweeps
+~~~~~~~~~~~~~~~
+
+``make model-sweeps`` runs the model bench at tt and then model/sweeps.py on
+its parameters, and writes doc/model_sweeps.csv. Every figure in the table
+comes from the model. THD counts harmonics 2 to 7 over one period after a
+50 ns lead-in.
+
+==============================  ===================================  ==============
+Sweep                           Range                                Result (model)
+==============================  ===================================  ==============
+THD against amplitude           0.1, 0.5, 1.0, 1.5 of full scale     -99.7, -71.6,
+                                at 5 MHz                             -59.4, -36.1 dBc
+THD against frequency           1, 10, 20, 30 MHz at full scale      -59.4, -59.9,
+                                                                     -64.5, -70.1 dBc
+Two-tone intermodulation        9 and 10 MHz, half scale each        IM3 -62.0 dBc
+Long spectrum                   20 periods of 5 MHz, full scale      largest spur
+                                                                     -153.6 dBc
+==============================  ===================================  ==============
+
+The dynamic range and the SNR come from the transistors' .noise, not from
+the model (section 4.6, ``make noise-snr``).
+
+.. figure:: plots/model_thd_amplitude.png
+
+   THD against amplitude at 5 MHz from the model with the tt parameters of
+   the model bench (``make model-sweeps``).

@@ -154,3 +154,51 @@ X4    the reference's own loops have no margin       risks stability,     PTAT, 
                                                                           collector node to the follower collector                                    before the fix, and vbn0 no longer
                                                                                                                                                       rings
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
+
+6. Fourth review: mismatch at the corners, operating points and the model
+-------------------------------------------------------------------------
+
+The drawn core was run on mismatch samples at ss_cold and ff_hot, the macro
+was run with the kit's default self-heating, and the plan for the model and
+the planted faults was read again. The covering runs are named in each
+entry. Core figures are from the extracted core with the other blocks as
+schematic.
+
+The following table lists these findings.
+
+====  =============================================  ===================  ==========================================  ==============================  =====================================
+ID    Failing case                                   Severity             Fix                                         Covered by                      Met
+====  =============================================  ===================  ==========================================  ==============================  =====================================
+R4-1  mismatch at ss_cold and ff_hot crosses the     risks cutoff at the  distribution stated in the datasheet at     make samples-corners,           stated, datasheet section 5; the
+      window, the kit's passives take 1.494 of 1.5   corners              every corner, capacitor bank for a trim     datasheet section 5             capacitor bank is later work
+R4-2  ac samples 4 and 5 at ss_cold find no          risks every bench    ac decks take .nodeset hints on every net   make samples-corners            met, all twenty samples solve,
+      operating point                                under mismatch       from a 300 ns power-up ramp, no circuit                                     35.97 to 42.58 MHz (ss_cold) and
+                                                                          change (failure note on the ac samples'                                     52.65 to 62.41 MHz (ff_hot)
+                                                                          operating point)
+R4-3  no DC operating point at tt with the kit's     risks every row in   three attempts without hints failed; the    make selfheating, failure note  met with hints, ac at tt 48.665 MHz,
+      default self-heating                           a user's simulation  ac bench's ramp hints on all 96 nets        on the operating point with     Q 0.7078; power-up settles in 85.6
+                                                                          solve it, the datasheet says how to         self-heating on                 ns, step overshoot 4.50 %; no
+                                                                          simulate the macro                                                          operating point without hints
+R4-4  a configuration of kind models labels every    blocks extracted     the drawn core's configuration holds        signoff/gyro_core.toml          met, SIGNOFF PASS with the five
+      row schematic                                  rows                 cutoff, cutoff_crossings,                                                   rows on the extracted core
+                                                                          cutoff_mismatch, peaking and
+                                                                          peaking_crossings
+M1    a schematic fault in gyro_core never reaches   blocks the faults    the damping-quad fault patches              faults check of                 met, caught by spec:cutoff (69.04
+      the extracted core that is simulated           check                layout/gyro_core.py and the schematic       signoff/gyrologfilter.toml      MHz, Q 0.859 at ff_hot in a trial
+                                                                          together and builds with make layout                                        run of the ac bench on the patched
+                                                                                                                                                      copy)
+M2    a tanh limit swamps the cubic term             risks THD figures    knee u/(1 + (u/IL)^16)^(1/16) with          model bench, make model-sweeps  knee in place; the model gives
+                                                     from the model       IL = 240 uA, a3 fitted with the knee in                                     -36.1 dBc at 1.5 times full scale
+                                                                          place                                                                       against -31.9 dBc from one transistor
+                                                                                                                                                      tone (pending model_hd3)
+M3    a3 from a tone from rest measures the start    risks the cubic      40 ns lead-in and one period, sign of a3    model bench, tests of its       built; HD3 of the model 3 to 29 dB
+      transient                                      coefficient          from the phase of H3                        one-period FFT                  low against the filter's (pending
+                                                                                                                                                      model_hd3)
+M4    f0 and Q from the judged ac run meet the       blocks the model     f0, Q, a3 and supply from block runs at     model row, command fault        met, fc_error_pct 0.40 (tt), 0.45
+      model row by construction                      row                  the same corner, the damping fault also     damping_quad_model              (ss_cold), 0.18 (ff_hot); the fault
+                                                                          runs the model bench                                                        gives block Q 0.870 and a model
+                                                                                                                                                      cutoff of 68.67 MHz at ff_hot
+M5    class-AB shot noise grows with the halves      minor                dynamic range from idle .noise labelled,    make noise-snr, datasheet       met, idle 53.14 dB (tt), 53.77
+                                                                          SNR against amplitude from .noise at DC     section 4.6                     (ss_cold), 52.39 (ff_hot); SNR at
+                                                                          inputs as a quasi-static estimate                                           full scale 50.82, 51.06 and 50.45 dB
+====  =============================================  ===================  ==========================================  ==============================  =====================================

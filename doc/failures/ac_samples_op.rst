@@ -72,6 +72,8 @@ operating point converged directly with no stepping, to 39.80 MHz and Q
 0.7015, as in the run that had solved it. The nominal figures did not move
 (40.393 MHz at ss_cold and 59.394 MHz at ff_hot before and after).
 
-The make target has not been rerun with the final hints, and the tt corner
-has not been run with them. doc/samples_corners.txt lists the figures per
-sample.
+With the final hints, ``make samples-corners`` solved all twenty samples,
+4 of 10 below 40 MHz at ss_cold (35.97 to 42.58 MHz) and 6 of 10 above
+60 MHz at ff_hot (52.65 to 62.41 MHz), and the ac bench at tt, ss_cold and
+ff_hot gave the nominal figures unchanged (48.753, 40.393 and 59.394 MHz).
+doc/samples_corners.txt lists the figures per sample.

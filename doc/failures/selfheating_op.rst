@@ -55,7 +55,14 @@ hbt_selft=1, nominal models and the extracted core.
    ngspice's own transient operating point with a 10 ns supply ramp
    (``optran 1 1 1 0.5n 1u 10n``) failed too, on xq_cg1.
 
-A deck-level .nodeset on vbp0 (vdd - 1.07 V) and core_g (1.75 V) did solve
+4. Hints on all 96 nets of the macro from a 300 ns power-up ramp in the
+   same run, the form that the ac decks now take for the mismatch samples
+   (benches/ac_selft.sp, which includes the ac bench's body). The operating
+   point solved, and the ac analysis gave 48.665 MHz and Q 0.7078 at tt,
+   against 48.753 MHz and Q 0.7087 with self-heating off (``make
+   selfheating``).
+
+A deck-level .nodeset on vbp0 (vdd - 1.07 V) and core_g (1.75 V) also solved
 at tt, by dynamic gmin stepping, to the same state as the ramp (supply
 current 2.3484 mA in both). The same two hints lost ss_cold mismatch sample
 4, so they are not used.
@@ -63,21 +70,19 @@ current 2.3484 mA in both). The same two hints lost ss_cold mismatch sample
 3. How to simulate the macro
 ----------------------------
 
-The plain operating point of the macro with self-heating on stands as open.
-A testbench must do one of the following:
+An operating point of the macro with self-heating on and no hints still
+fails. A testbench must do one of the following:
 
 - Set ``.param hbt_selft=0`` after the macro's cells, as every bench of the
   project does. The last definition of a parameter wins in ngspice. No unit
   carries more than about 40 uW, and the hottest unit rises by 0.515 K at
   tt, so the error in VBE is under 1 mV.
-- Keep self-heating on and start every run from a supply ramp from 0 V
-  with ``uic``, in place of an operating point. For an ac or noise
-  analysis, take .nodeset values for every net of the macro from the end of
-  such a ramp, as the ac bench does (benches/op_hints.inc). The ac bench
-  with these hints has not been run at tt with self-heating on.
+- Keep self-heating on and take .nodeset values for every net of the macro
+  from the end of a supply ramp from 0 V with ``uic``, as the ac bench does
+  (benches/op_hints.inc and benches/op_hints.ctl), or start a transient
+  from that ramp in place of an operating point.
 
-``make selfheating`` runs the ac bench with hbt_selft=1 and
-benches/powerup.sp, a power-up from 0 V with self-heating on, a half-scale
-input and a full-swing step at 600 ns. It has not been run yet, because the
-simulation budget of this work was spent, so doc/selfheating.txt holds only
-the ramp above.
+``make selfheating`` runs both forms at tt with self-heating on: the ac
+bench with the ramp hints and benches/powerup.sp, a power-up from 0 V with
+a half-scale input and a full-swing step at 600 ns. Its figures are in
+doc/selfheating.txt. Self-heating on has been run at tt only.
