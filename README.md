@@ -53,3 +53,13 @@ doc/results/noise_snr.txt. `make datasheet-plots` runs it and the layout
 plot first, then the ac bench at the corners and crossings, the wake bench
 at the corners and the tone at five amplitudes at tt (17 more runs), and
 redraws the datasheet's curves in doc/plots/.
+
+The model and the operating point runs are not part of CI either.
+`make model-bench` runs the model bench at the three corners, which takes
+the Verilog-A model's parameters from block runs and compares its cutoff
+with the filter's ac run, `make model-sweeps` runs the model's long sweeps
+at tt into doc/model_sweeps.csv, and `make model-check` checks at ff_hot
+that the model's cutoff from block runs lies in the window.
+`make samples-corners` runs the ac bench on ten mismatch samples at ss_cold
+and ff_hot, and `make selfheating` runs the ac bench and a power-up from
+0 V at tt with the kit's self-heating on.
