@@ -54,7 +54,8 @@ plot first, then the ac bench at the corners and crossings, the wake bench
 at the corners and the tone at five amplitudes at tt (17 more runs), and
 redraws the datasheet's curves in doc/plots/.
 
-The model and the operating point runs are not part of CI either.
+These targets are not part of CI, although the sign-off run holds the model
+bench at every corner and the damping fault through `make model-check`.
 `make model-bench` runs the model bench at the three corners, which takes
 the Verilog-A model's parameters from block runs and compares its cutoff
 with the filter's ac run, `make model-sweeps` runs the model's long sweeps
