@@ -55,7 +55,7 @@ at the corners and the tone at five amplitudes at tt (17 more runs), and
 redraws the datasheet's curves in doc/plots/.
 
 These targets are not part of CI, although the sign-off run holds the model
-bench at every corner and the damping fault through `make model-check`.
+bench at every corner and runs model/check.py on the damping fault.
 `make model-bench` runs the model bench at the three corners, which takes
 the Verilog-A model's parameters from block runs and compares its cutoff
 with the filter's ac run, `make model-sweeps` runs the model's long sweeps
