@@ -92,11 +92,11 @@ def read_cells(folder=ROOT / "cells"):
 # Flattening
 # ----------------------------------------------------------------------------
 
-def flatten_hbts(subckts, top, prefix, nets):
-    """Every npn13G2 below top, with the net names ngspice gives them.
+def _enter(subckts, top, prefix, nets):
+    """top's body, its port map and a function that names its nets as ngspice.
 
-    prefix is the instance path of top (for example 'xdut') and nets maps
-    top's ports to the nets they meet in the testbench.
+    prefix is the instance path of top (for example 'xdut') and nets are
+    the nets that top's ports meet in the testbench.
     """
     top = top.lower()
     if top not in subckts:
@@ -112,6 +112,12 @@ def flatten_hbts(subckts, top, prefix, nets):
             return "0"
         return local.get(name, f"{prefix}.{name}")
 
+    return body, local, net
+
+
+def flatten_hbts(subckts, top, prefix, nets):
+    """Every npn13G2 below top, with the net names ngspice gives them."""
+    body, _, net = _enter(subckts, top, prefix, nets)
     found = []
     for name, nodes, model in body.instances:
         path = f"{prefix}.{name}"
@@ -130,20 +136,7 @@ def flatten_nets(subckts, top, prefix, nets):
 
     Nets that top's ports meet in the testbench and ground are left out.
     """
-    top = top.lower()
-    if top not in subckts:
-        raise MeasureError(f"no subcircuit {top}")
-    body = subckts[top]
-    if len(nets) != len(body.ports):
-        raise MeasureError(f"{top} has {len(body.ports)} ports, "
-                           f"{len(nets)} nets given")
-    local = dict(zip(body.ports, [n.lower() for n in nets]))
-
-    def net(name):
-        if name in GROUNDS:
-            return "0"
-        return local.get(name, f"{prefix}.{name}")
-
+    body, local, net = _enter(subckts, top, prefix, nets)
     found = set()
     for name, nodes, model in body.instances:
         inner = [net(n) for n in nodes]

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # noise_level.py    output noise and quasi-static SNR from .noise
+#                   (run as 'post.py noise_level')
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -153,22 +153,3 @@ def run_figures(folder):
     return {"gain_5meg": gain,
             "noise_uv": np.sqrt(band_power(freq, density)) * 1e6,
             "density_1mhz_nv": spot_density(freq, density) * 1e9}
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder is None:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = run_figures(folder)
-    except MeasureError as error:
-        print(f"noise_level: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

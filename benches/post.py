@@ -10,6 +10,7 @@ import numpy as np
 
 import measure
 import netlist
+import noise_level
 from measure import MeasureError
 
 # ----------------------------------------------------------------------------
@@ -352,7 +353,7 @@ def noise(folder):
 
 
 BENCHES = {"ac": ac, "tone": tone, "pulse": pulse, "wake": wake,
-           "noise": noise}
+           "noise": noise, "noise_level": noise_level.run_figures}
 
 
 def main(argv):
