@@ -5,10 +5,12 @@
 import re
 import subprocess
 import sys
+import tomllib
+from pathlib import Path
 
-# cutoff window of the specification, MHz
-LOW_MHZ = 40.0
-HIGH_MHZ = 60.0
+# the locked rows hold the specification's cutoff window
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "gyrologfilter.limits.toml"
+WINDOW_ROW = "cutoff"
 
 FIGURES = ("model_f3db_mhz", "block_q", "block_f0_mhz")
 
@@ -35,14 +37,29 @@ def figures(text, corner):
     return values
 
 
-def verdict(values):
-    """Message and whether the model's cutoff lies in the window."""
+def window(path=LIMITS):
+    """(min, max) of the cutoff row of the locked limits, MHz."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"limits unreadable: {error}") from error
+    rows = [row for row in rows if row.get("name") == WINDOW_ROW]
+    if len(rows) != 1:
+        raise CheckError(f"{len(rows)} rows named {WINDOW_ROW} in {path}")
+    row = rows[0]
+    if row.get("unit") != "MHz" or "min" not in row or "max" not in row:
+        raise CheckError(f"row {WINDOW_ROW} has no min and max in MHz")
+    return float(row["min"]), float(row["max"])
+
+
+def verdict(values, low, high):
+    """Message and whether the model's cutoff lies in low to high MHz."""
     cutoff = values["model_f3db_mhz"]
     text = (f"model cutoff {cutoff:.2f} MHz from block Q {values['block_q']:.4f}"
             f" and f0 {values['block_f0_mhz']:.2f} MHz")
-    if LOW_MHZ <= cutoff <= HIGH_MHZ:
-        return text + f", inside {LOW_MHZ:g} to {HIGH_MHZ:g} MHz", True
-    return text + f", outside the cutoff window {LOW_MHZ:g} to {HIGH_MHZ:g} MHz", False
+    if low <= cutoff <= high:
+        return text + f", inside {low:g} to {high:g} MHz", True
+    return text + f", outside the cutoff window {low:g} to {high:g} MHz", False
 
 
 def main():
@@ -52,8 +69,9 @@ def main():
          "--corner", corner], capture_output=True, text=True)
     print(run.stdout, end="")
     try:
-        message, inside = verdict(figures(run.stdout, corner))
+        message, inside = verdict(figures(run.stdout, corner), *window())
     except CheckError as error:
+        print(run.stderr, end="", file=sys.stderr)
         print(f"model check: {error}", file=sys.stderr)
         return 1
     print(message)
