@@ -227,10 +227,6 @@ def biquad(freq, drive_x1, drive_x2, inject_x1, inject_x2, damping_ratio):
 # Decks
 # ----------------------------------------------------------------------------
 
-def units(prefix, count, nodes):
-    return loops.units(prefix, count, nodes)
-
-
 def selft_off(cells):
     return re.sub(r"^\.param hbt_selft=1$", ".param hbt_selft=0", cells,
                   flags=re.MULTILINE)
@@ -294,10 +290,10 @@ def core_deck(header, cells):
         "vu uin 0 dc 0 ac {probe_drive}",
         f"bup 0 s_up i = 0.5*(v(uin) + sqrt(v(uin)*v(uin) + 4*({PROBE_UNITS}*i(vunitq))^2))",
         f"bun 0 s_un i = 0.5*(-v(uin) + sqrt(v(uin)*v(uin) + 4*({PROBE_UNITS}*i(vunitq))^2))",
-        units("xq_sup", 16, "s_up s_up 0 0"),
-        units("xq_sun", 16, "s_un s_un 0 0"),
-        units("xq_cup", 16, "e_up_copy s_up 0 0"),
-        units("xq_cun", 16, "e_un_copy s_un 0 0"),
+        loops.units("xq_sup", 16, "s_up s_up 0 0"),
+        loops.units("xq_sun", 16, "s_un s_un 0 0"),
+        loops.units("xq_cup", 16, "e_up_copy s_up 0 0"),
+        loops.units("xq_cun", 16, "e_un_copy s_un 0 0"),
         "vmeter_eup e_up e_up_copy 0",
         "vmeter_eun e_un e_un_copy 0",
         "xchain_u vdd 0 pd pd_b kup kun e_up e_un vbp0 vcn vcn1 0 0 vdd vdd vdd gyro_integ",
@@ -394,6 +390,18 @@ def compose(text, header, cells):
     text = re.sub(pattern, "", text, flags=re.MULTILINE | re.IGNORECASE)
     title, rest = text.split("\n", 1)
     return "\n".join([title, defaults[0].rstrip(), header, cells, rest])
+
+
+def common_mode(text):
+    """vcm_in of a composed deck: its last .param vcm_in, which ngspice keeps."""
+    values = re.findall(r"^\.param\s+vcm_in\s*=\s*(\S+)\s*$", text,
+                        flags=re.MULTILINE | re.IGNORECASE)
+    if not values:
+        raise MeasureError("the deck sets no vcm_in")
+    try:
+        return float(values[-1])
+    except ValueError as error:
+        raise MeasureError(f"vcm_in '{values[-1]}' is not a number") from error
 
 
 def filter_ac_deck(header, cells):
@@ -617,8 +625,6 @@ def main():
         return 1
     header_text = header.read_text()
     cells = netlist.read_text()
-    common = re.findall(r"^\.param\s+vcm_in\s*=\s*(\S+)", header_text,
-                        flags=re.MULTILINE | re.IGNORECASE)
 
     try:
         osdi = compile_model(folder)
@@ -639,8 +645,7 @@ def main():
         parameters = model_parameters(figures["core"], figures["split"])
         write_parameters(folder / "model.params", parameters, corner)
         ac_text, tone_text = model_decks(parameters, supply,
-                                         float(common[-1]) if common else 1.5,
-                                         osdi)
+                                         common_mode(runs["ac"][0]), osdi)
         run_deck(ac_text, folder / "model_ac", "ac")
         run_deck(tone_text, folder / "model_tone", "tone")
         model_ac = filter_ac_figures(folder / "model_ac")

@@ -246,6 +246,20 @@ def test_read_row_refuses_a_sweep(tmp_path):
     assert list(model.read_row(path, 2)) == [1, 2]
 
 
+def test_common_mode_is_the_header_value_when_it_sets_one():
+    text = "title\n.param vcm_in=1.5\n.include x\n.end\n"
+    assert model.common_mode(model.compose(text, ".param vcm_in=1.35",
+                                           "* cells")) == 1.35
+    assert model.common_mode(model.compose(text, "* header", "* cells")) == 1.5
+
+
+def test_common_mode_refuses_a_missing_or_garbled_value():
+    with pytest.raises(MeasureError):
+        model.common_mode("title\n.end\n")
+    with pytest.raises(MeasureError):
+        model.common_mode("title\n.param vcm_in={vdd/2}\n.end\n")
+
+
 def test_compose_puts_the_common_mode_ahead_of_the_header():
     text = "title\n.param vcm_in=1.5\n.include x\n.end\n"
     lines = model.compose(text, ".param vcm_in=1.35", "* cells").splitlines()
