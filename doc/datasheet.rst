@@ -448,7 +448,7 @@ crossings          the split bench found no operating point at ss, 3.6 V, -40 C
 delay_budget       V-to-I and splitter add about 600 ps at 50 MHz against 50 ps, removed as latency
 current_budget     gyro_split draws 1.01 mA against its 0.30 mA target, the macro 2.34 mA against 4 mA
 cutoff_sigma       30 samples at tt give 6.9 % cutoff sigma against the 5 % aim, row met
-excess_phase       integrator 1's part of the loop is not measured on its own
+excess_phase       integrator 1 adds 2.92 degrees at tt against 2, and 2.68 to 3.36 across corners
 thd_mismatch       5 of 10 mismatch samples of the full-scale tone below -35 dBc against an aim of 8
 beta_compensation  base-current compensation of the capacitor nodes is not built
 table_tests        tables/sweep.py has no tests of its gm, beta, fT and re figures
