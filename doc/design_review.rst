@@ -62,7 +62,7 @@ DR11  base current of readouts and copies is a       risks thd            compen
                                                                           125 C
 DR12  supply table undercounted x2 at h = 2          minor                h = 0, block currents printed against the   idle bench, idd per block       met, idle bench prints each block, gyro_split over its target (pending current_budget)
                                                                           table
-DR13  1 degree per integrator does not fit 16-unit   minor                2 degrees per integrator at tt, absorbed    ac bench Q at three corners,    Q drift 0.0018 met; integrator 2 adds 1.66 degrees (tt), 1.91 (ss_cold), 1.47 (ff_hot) in the ac bench; on the extracted core at each corner's f0 integrator 1 adds 2.92 (tt), 2.68 (ss_cold), 3.36 (ff_hot) and integrator 2 0.80, 0.78, 0.91 (model bench); integrator 1 misses 2 degrees and 0.3 degree (pending excess_phase)
+DR13  1 degree per integrator does not fit 16-unit   minor                2 degrees per integrator at tt, absorbed    ac bench Q at three corners,    Q drift 0.0018 met; integrator 2 adds 1.66 degrees (tt), 1.91 (ss_cold), 1.47 (ff_hot) in the ac bench; on the extracted core at each corner's f0 integrator 1 adds 2.92 (tt), 2.68 (ss_cold), 3.36 (ff_hot) and integrator 2 0.80, 0.78, 0.91 (model bench); integrator 1 misses 2 degrees and 0.3 degree (pending excess_phase, failure note on integrator 1 over its excess-phase budget)
       junctions                                                           by the damping, at most 0.3 degree          integ block bench
                                                                           between corners
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
