@@ -12,6 +12,7 @@ gyrologfilter differential response around the drawn core
 .include $ROOT/cells/gyro_split.spice
 .include $ROOT/cells/gyro_integ.spice
 .include $ROOT/cells/gyro_out.spice
+.include $ROOT/cells/gyro_trim.spice
 .include $ROOT/cells/gyrologfilter.spice
 .include $ROOT/benches/harness.inc
 

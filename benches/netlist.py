@@ -15,7 +15,8 @@ PROBE   = ROOT / "benches" / "npn_vce.ctl"
 SAVES   = ROOT / "benches" / "npn_nodes.inc"
 HINTS   = ROOT / "benches" / "op_hints.inc"
 HINTS_CONTROL = ROOT / "benches" / "op_hints.ctl"
-MACRO_PORTS   = ["vdd", "0", "en", "inp", "inn", "outp", "outn"]
+MACRO_PORTS   = ["vdd", "0", "en", "sr", "trim0", "trim1", "trim2", "trim3",
+                 "trim4", "trim5", "inp", "inn", "outp", "outn"]
 
 # ----------------------------------------------------------------------------
 # Parsing
@@ -261,8 +262,7 @@ def read_vce(path, expected=None):
 
 def macro_hbts(subckts=None):
     subckts = read_cells() if subckts is None else subckts
-    return flatten_hbts(subckts, "gyrologfilter", "xdut",
-                        ["vdd", "0", "en", "inp", "inn", "outp", "outn"])
+    return flatten_hbts(subckts, "gyrologfilter", "xdut", MACRO_PORTS)
 
 
 if __name__ == "__main__":
