@@ -2,10 +2,7 @@
 * ac_body.inc    drive, probes and analysis shared by the ac decks
 * ----------------------------------------------------------------------------
 
-* The supply and enable ramp from 0 V for the first transient and are held
-* at vdd for the operating point.
-.param supply_from=0
-venable  en_drive 0        pwl(0 {vdd * supply_from} 10n {vdd})
+.include $ROOT/benches/powerup.inc
 vdrive   drive    0        dc 0 ac 1
 
 * I0 and capacitor probes
@@ -17,30 +14,12 @@ eunit    unit_d   0        xdut.k1p 0        1
 xcunit   cunit    0                          cap_cmim w=27.9u l=27.9u
 vcunit   cunit    0        dc 0 ac 1
 
-* ----------------------------------------------------------------------------
-* Operating point hints
-* ----------------------------------------------------------------------------
-
-* Every net of the macro gets a .nodeset from the end of a power-up ramp of
-* the same run. The reference's ratio-side cascode gate (core_g) is made from
-* the PTAT current that this cascode itself passes. Gmin stepping, source
-* stepping and ngspice's transient operating point lost that turn-on for some
-* mismatch samples at ss_cold, while the ramp reached the normal state.
-.include $ROOT/benches/op_hints.inc
-
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
 
-* power-up ramp
-tran 0.2n 300n 0 0.5n uic
-
-* hints from its last point, then the supply and enable held at vdd
-* signoff reads the hint commands into this block, as it does any .include.
-.include $ROOT/benches/op_hints.ctl
-alterparam supply_from = 1
-reset
+.include $ROOT/benches/powerup.ctl
 
 * Saved after the reset, because a trial run lost the probes across it.
 save v(outp) v(outn) v(xdut.c1p) v(xdut.c1n) v(xdut.c2p) v(xdut.c2n) i(eunit) i(vcunit)

@@ -315,6 +315,58 @@ def wake(folder):
     return figures
 
 
+def mode_settling(time, output, events, final):
+    """Settling time after each event, to 1% of full scale.
+
+    Each event is judged up to the next one or the end of the record, and
+    must end inside the band.
+    """
+    if len(events) == 0 or any(b <= a for a, b in zip(events, events[1:])):
+        raise MeasureError(f"events {list(events)} are not in order")
+    tolerance = WAKE_TOL * FULL_SCALE_V * GAIN_NOMINAL
+    times = []
+    for k, start in enumerate(events):
+        inside = time >= start
+        if k + 1 < len(events):
+            inside &= time < events[k + 1]
+        times.append(measure.settle_time(time[inside], output[inside], start,
+                                         final, tolerance))
+    return times
+
+
+def one_edge(time, level, threshold, rising):
+    edges = (rising_edges if rising else falling_edges)(time, level, threshold)
+    if len(edges) != 1:
+        kind = "rising" if rising else "falling"
+        raise MeasureError(f"{len(edges)} {kind} edges, 1 expected")
+    return edges[0]
+
+
+def mode(folder):
+    supply = os.environ.get("SIGNOFF_VDD")
+    if supply is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    threshold = 0.5 * float(supply)
+    _, (outp, outn) = pairs(measure.read_wrdata(folder / "final.txt"), 2)
+    final = float(outp[0] - outn[0])
+    check_final(final)
+    time, (output, enable, short, bit5) = pairs(
+        measure.read_wrdata(folder / "mode.txt"), 4)
+    events = [one_edge(time, enable, threshold, rising=True),
+              one_edge(time, short, threshold, rising=False),
+              one_edge(time, bit5, threshold, rising=True)]
+    wake, mode_fall, carry = mode_settling(time, output, events, final)
+    figures = {"settle_ns": max(wake, mode_fall, carry) * 1e9,
+               "settle_wake_ns": wake * 1e9,
+               "settle_sr_ns": mode_fall * 1e9,
+               "settle_carry_ns": carry * 1e9,
+               "final_mv": final * 1e3}
+    vce, device = vce_figures(folder)
+    figures.update(vce)
+    print(f"largest VCE in {device}", file=sys.stderr)
+    return figures
+
+
 def contributors(text, count=5):
     """Largest per-device entries of an ngspice noise2 listing, largest first.
 
@@ -352,7 +404,7 @@ def noise(folder):
     return {}
 
 
-BENCHES = {"ac": ac, "tone": tone, "pulse": pulse, "wake": wake,
+BENCHES = {"ac": ac, "tone": tone, "pulse": pulse, "wake": wake, "mode": mode,
            "noise": noise, "noise_level": noise_level.run_figures}
 
 

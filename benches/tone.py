@@ -94,6 +94,16 @@ def deck(text, header, cells):
     if not re.search(r"^\.param\s+vcm_in\s*=", header,
                      flags=re.MULTILINE | re.IGNORECASE):
         raise MeasureError("the header does not set vcm_in")
+    # The harness sets its own pin defaults (sr, trim), so the header's
+    # parameters are written again after it, as signoff does around a deck.
+    params = "\n".join(line for line in header.splitlines()
+                       if re.match(r"\.param\s", line, re.IGNORECASE))
+    text, count = re.subn(r"^(\.include \S*benches/harness\.inc)$",
+                          lambda match: match[1] + "\n" + params, text,
+                          flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise MeasureError(f"the tone deck includes the harness {count} "
+                           f"times, 1 expected")
     title, rest = text.split("\n", 1)
     return "\n".join([title, header, cells, rest])
 
