@@ -3,14 +3,15 @@
 # ----------------------------------------------------------------------------
 
 # The + and - groups of every coefficient sit in common-centroid quads
-# (A B B A over B A A B) and the capacitors in a 4 x 4 common-centroid array.
-# The centroid answers process gradients only. The kit draws the mismatch
-# of every instance independently, so no placement changes a simulated
-# mismatch sample.
+# (A B B A over B A A B), and every capacitor unit of the schematic in one
+# common-centroid array inside a ring of dummies. The centroid answers
+# process gradients only. The kit draws the mismatch of every instance
+# independently, so no placement changes a simulated mismatch sample.
 
 import os
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import gdstk
@@ -63,9 +64,10 @@ QUIET = ["vss", "c1p", "c1n", "c2p", "c2n", "vbn0", "f_u1", "f_x1", "f_x2"]
 QUAD_TOP    = "ABBA"
 QUAD_BOTTOM = "BAAB"
 
-# Capacitor array, rows from the bottom. The ring around it holds dummies.
-CAP_NETS = {"A": "c1p", "B": "c1n", "C": "c2p", "D": "c2n"}
-CAP_ROWS = ["ABCD", "CDAB", "BADC", "DCBA"]
+# Capacitor nodes of each state, + first. The first state's rows sit above
+# and below the second's.
+STATES  = {"1": ("c1p", "c1n"), "2": ("c2p", "c2n")}
+COLUMNS = 28            # units a row inside the ring, even
 
 PORTS = ["vss", "c1p", "c1n", "c2p", "c2n", "k_up", "k_un", "k_1p", "k_1n",
          "k_2p", "k_2n", "e_1p", "e_1n", "e_2p", "e_2n", "vbn0",
@@ -94,9 +96,15 @@ CAP_GAP    = 2.0        # between Metal5 bottom plates
 CAP_RIM    = 0.6        # Metal5 beyond MIM
 TOP_INSET  = 0.345      # TopMetal1 inside MIM
 VMIM_SIZE, VMIM_PITCH, VMIM_MARGIN = 0.42, 1.26, 0.765
-TM2_STRAP, TM2_PITCH = 2.4, 4.8
-TV2_SIZE, TV2_PITCH  = 0.9, 2.5
-LINK      = 4.0         # Metal5 link between bottom plates
+TM2_STRAP, TM2_SPACE = 2.4, 2.0
+TV2_SIZE, TV2_OFFSET = 0.9, 0.8   # TopVia2 off the unit centre, toward its strap
+TAB       = 2.0         # TopMetal2 from a unit to its strap
+PLATE_TRACK, PLATE_PITCH = 0.22, 0.8    # Metal4 bottom-plate tracks
+PLATE_SPACE = 1.0       # between runs that share a track
+PLATE_STUB = 0.3        # Metal5 from a plate to a track outside it
+BUS, BUS_PITCH = 0.22, 1.2              # Metal3 bottom-plate buses
+TV1_SIZE  = 0.42
+VSS_BAR   = 2.0         # Metal5 from the ring to the vss strap
 
 GRID = 0.005
 
@@ -114,19 +122,6 @@ def box(cell, layer, x0, y0, x1, y1):
 def square(cell, layer, x, y, size):
     x, y = snap(x), snap(y)
     box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def cap_side():
-    """Unit side of C1 and C2 in um, as the schematic gives them."""
-    text = SCHEMATIC.read_text()
-    sides = {}
-    for state in ("1", "2"):
-        match = re.search(rf"^xc_{state}p_1\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u",
-                          text, re.MULTILINE)
-        if match is None:
-            sys.exit(f"{SCHEMATIC}: no capacitor unit xc_{state}p_1")
-        sides[state] = float(match.group(1))
-    return sides
 
 
 def kit_cells(library):
@@ -331,61 +326,275 @@ def stub(cell, x, y_from, y_track):
 # Capacitor array
 # ----------------------------------------------------------------------------
 
-def cap_net(column, row):
-    if 1 <= column <= 4 and 1 <= row <= 4:
-        return CAP_NETS[CAP_ROWS[row - 1][column - 1]]
-    return "vss"
+Unit  = namedtuple("Unit", "name top bottom side group")
+Array = namedtuple("Array", "grid states")
+
+CAP_UNIT  = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u",
+                       re.IGNORECASE | re.MULTILINE)
+PLATE_NET = re.compile(r"p(\d[pn])_(\w+)")
 
 
-def draw_capacitors(top, x_start, y_mid, strap_x, sides, spans):
-    side = max(sides.values())
-    pitch = side + 2 * CAP_RIM + CAP_GAP
-    size = 6 * pitch - CAP_GAP
-    x_grid, y_grid = x_start, y_mid - size / 2
+def cap_units(schematic=None):
+    """Every cap_cmim of the schematic, top plate first, with its group.
 
-    for row in range(6):
-        row_bottom = y_grid + row * pitch
-        row_mid = row_bottom + pitch / 2 - CAP_GAP / 2
-        for column in range(6):
-            net = cap_net(column, row)
-            # C1 units carry C1's side, C2 units and dummies C2's, each centred
-            s = sides["1"] if net in ("c1p", "c1n") else sides["2"]
-            cx = x_grid + column * pitch + (pitch - CAP_GAP) / 2
-            unit(top, cx, row_mid, s)
-            if column < 5:
-                box(top, METAL5, cx, row_mid - LINK / 2, cx + pitch,
-                    row_mid + LINK / 2)
+    The group is the bottom-plate net without its node (a3, bf), or vss for
+    the units that have no switch.
+    """
+    path = Path(schematic or SCHEMATIC)
+    nodes = {node for pair in STATES.values() for node in pair}
+    units = []
+    for name, top, bottom, width, length in CAP_UNIT.findall(path.read_text()):
+        if top not in nodes:
+            sys.exit(f"{path}: {name} has its top plate on {top}, no capacitor node")
+        if width != length:
+            sys.exit(f"{path}: {name} is not square")
+        group = bottom
+        if bottom != "vss":
+            match = PLATE_NET.fullmatch(bottom)
+            if match is None or "c" + match.group(1) != top:
+                sys.exit(f"{path}: {name} has its bottom plate on {bottom}, "
+                         f"no plate net of {top}")
+            group = match.group(2)
+        units.append(Unit(name, top, bottom, float(width), group))
+    if not units:
+        sys.exit(f"{path}: no cap_cmim units")
+    return units
 
-        # bottom plates of the row into the vss strap
-        first = x_grid + (pitch - CAP_GAP) / 2
-        box(top, METAL5, strap_x["vss"] - STRAP / 2, row_mid - LINK / 2,
-            first, row_mid + LINK / 2)
-        for k in (-3, -2, -1, 1, 2, 3):
-            square(top, VIA4, strap_x["vss"], row_mid + 0.5 * k, VIA)
-        low, high = spans["vss"]
-        spans["vss"] = [min(low, row_mid - LINK / 2), max(high, row_mid + LINK / 2)]
 
-        # TopMetal2 straps over the row, one for each net in it
-        nets = ["vss"] if row in (0, 5) else ["c1p", "c2p", "vss", "c2n", "c1n"]
-        first_y = row_mid - (len(nets) - 1) * TM2_PITCH / 2
-        for k, net in enumerate(nets):
-            y = first_y + k * TM2_PITCH
-            right = x_grid + 5 * pitch + (pitch - CAP_GAP) / 2 + side / 2
-            box(top, TOPMETAL2, strap_x[net] - TM2_STRAP / 2, y - TM2_STRAP / 2,
-                right, y + TM2_STRAP / 2)
-            drop(top, strap_x[net], y)
-            low, high = spans.get(net, [y, y])
-            spans[net] = [min(low, y), max(high, y)]
-            for column in range(6):
-                if cap_net(column, row) != net:
-                    continue
-                cx = x_grid + column * pitch + (pitch - CAP_GAP) / 2
-                s = sides["1"] if net in ("c1p", "c1n") else sides["2"]
-                plate = s - 2 * TOP_INSET - 2 * 0.5 - TV2_SIZE
-                count = int(plate // TV2_PITCH) + 1
-                for v in range(count):
-                    x = cx - (count - 1) * TV2_PITCH / 2 + v * TV2_PITCH
-                    square(top, TOPVIA2, x, y, TV2_SIZE)
+def state_sites(units, plus, minus, half):
+    """One state's sites in its own rows, {(column, row): Unit or None}.
+
+    Sites come in orbits of four, mirrored about both centre lines. The +
+    node takes a site and its point reflection, the - node the other two,
+    so the - node is the + node mirrored about the vertical centre line and
+    each group of either node is centred. Groups with an odd count share
+    orbits in pairs. Groups are nested around the centre, smallest
+    innermost, which keeps their bottom-plate tracks short and few to a
+    row. Spare sites stay at the ends of rows, next to the ring they join.
+    """
+    groups = {}
+    for unit in units:
+        if unit.top in (plus, minus):
+            groups.setdefault(unit.group, {plus: [], minus: []})[unit.top].append(unit)
+    if not groups:
+        sys.exit(f"no capacitor units on {plus} and {minus}")
+
+    # smallest groups first, the unswitched units last, next to the ring
+    orbits, odd = [], []
+    for group in sorted(groups, key=lambda g: (g == "vss", len(groups[g][plus]), g)):
+        count = len(groups[group][plus])
+        if count != len(groups[group][minus]):
+            sys.exit(f"group {group}: {count} units on {plus}, "
+                     f"{len(groups[group][minus])} on {minus}")
+        if count % 2:
+            odd.append(group)
+        orbits += [(group, group)] * (count // 2)
+    shared = [(odd[k], odd[k + 1]) for k in range(0, len(odd) - 1, 2)]
+    ends = [(odd[-1], None)] if len(odd) % 2 else []
+
+    rows = -(-(len(shared) + len(orbits) + len(ends)) // half)
+    ends += [(None, None)] * (rows * half - len(shared) - len(orbits) - len(ends))
+    if len(ends) > rows:
+        sys.exit(f"{plus}, {minus}: {len(ends)} orbits for {rows} row ends, "
+                 f"change COLUMNS")
+
+    # row ends first, then outward from the centre
+    places = [(0, (2 * k + 1) * rows // (2 * len(ends))) for k in range(len(ends))]
+    places += sorted(((c, r) for c in range(half) for r in range(rows)
+                      if (c, r) not in places),
+                     key=lambda p: ((half - 0.5 - p[0]) ** 2 + (rows - 0.5 - p[1]) ** 2,
+                                    -p[1], -p[0]))
+
+    sites = {}
+    for (column, row), (first, second) in zip(places, ends + shared + orbits):
+        mirror_column, mirror_row = 2 * half - 1 - column, 2 * rows - 1 - row
+        corners = [(column, row), (mirror_column, mirror_row),
+                   (mirror_column, row), (column, mirror_row)]
+        kinds = [(plus, first), (plus, second), (minus, first), (minus, second)]
+        for corner, (node, group) in zip(corners, kinds):
+            sites[corner] = groups[group][node].pop(0) if group else None
+    return sites, 2 * rows
+
+
+def cap_array(units, columns=COLUMNS):
+    """Every unit's site, ring included, and the state of each row.
+
+    The grid maps (column, row) to a Unit, or to None for a dummy on vss.
+    The ring's rows have no state.
+    """
+    if columns % 2:
+        sys.exit(f"COLUMNS = {columns}, must be even")
+    (outer, (outer_sites, outer_rows)), (inner, (inner_sites, inner_rows)) = [
+        (state, state_sites(units, *nodes, columns // 2))
+        for state, nodes in STATES.items()]
+
+    half = outer_rows // 2
+    states = [None] + [outer] * half + [inner] * inner_rows + [outer] * half + [None]
+    grid = {(column, row): None for column in range(columns + 2)
+            for row in range(len(states))}
+    for (column, row), unit in outer_sites.items():
+        grid[(column + 1, row + 1 + (inner_rows if row >= half else 0))] = unit
+    for (column, row), unit in inner_sites.items():
+        grid[(column + 1, row + 1 + half)] = unit
+    return Array(grid, states)
+
+
+def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
+    grid, states = array
+    columns, rows = max(c for c, _ in grid) + 1, len(states)
+    units = [unit for unit in grid.values() if unit]
+    side = max(unit.side for unit in units)
+    plate = side / 2 + CAP_RIM
+    inset = side / 2 - TOP_INSET
+    pitch_x = 2 * plate + CAP_GAP
+
+    # columns, the bottom-plate buses in a channel down the middle. The
+    # outer state's buses run the full height, so each has the inner
+    # state's shorter one beside it.
+    plate_nets = sorted({unit.bottom for unit in units} - {"vss"},
+                        key=lambda net: (net[2:], net[1]))
+    channel = len(plate_nets) * BUS_PITCH
+    x = [snap(x_start + plate + c * pitch_x + (channel if c >= columns // 2 else 0))
+         for c in range(columns)]
+    middle = (x[columns // 2 - 1] + x[columns // 2]) / 2
+    bus_x = {net: snap(middle + (k - (len(plate_nets) - 1) / 2) * BUS_PITCH)
+             for k, net in enumerate(plate_nets)}
+
+    # each net's run in a row, from its units to its bus, or outward to the
+    # ring for vss, packed onto as few Metal4 tracks as the runs allow
+    slots = []
+    for r in range(rows):
+        places = {}
+        for c in range(columns):
+            found = grid[(c, r)]
+            if found and found.bottom == "vss":
+                end = x[0] if c < columns // 2 else x[-1]
+                places.setdefault(("vss", end), []).extend([x[c], end])
+            elif found:
+                places.setdefault((found.bottom, bus_x[found.bottom]), []).extend(
+                    [x[c], bus_x[found.bottom]])
+        ends, row_slots = [], {}
+        for run, xs in sorted(places.items(), key=lambda item: min(item[1])):
+            low, high = min(xs) - 0.3, max(xs) + 0.3
+            free = [k for k, last in enumerate(ends) if last + PLATE_SPACE <= low]
+            k = free[0] if free else len(ends)
+            ends[k:k + 1] = [high]
+            row_slots[run] = (k, low, high)
+        slots.append((len(ends), row_slots))
+    # rows from the bottom, each gap wide enough for the tracks on both
+    # sides and the same as its mirror, two straps where the states meet
+    gaps = [max(pitch_x, (slots[r - 1][0] + slots[r][0]) / 2 * PLATE_PITCH + 1.0)
+            for r in range(rows)]
+    gaps = [max(gaps[r], gaps[rows - r]) if r else 0.0 for r in range(rows)]
+    y = [0.0]
+    for r in range(1, rows):
+        meet = states[r - 1] and states[r] and states[r - 1] != states[r]
+        y.append(y[-1] + gaps[r] + (TM2_STRAP + TM2_SPACE if meet else 0.0))
+    y = [snap(value - y[-1] / 2 + y_mid) for value in y]
+
+    def track_y(r, run):
+        count, row_slots = slots[r]
+        return snap(y[r] + (row_slots[run][0] - (count - 1) / 2) * PLATE_PITCH)
+
+    # TopMetal2 straps between rows, + and - nodes of a state alternating
+    below, above, straps = {}, {}, []
+    row = 1
+    while states[row]:
+        state, first = states[row], row
+        while states[row + 1] == state:
+            row += 1
+        for k in range(row - first + 2):
+            r = first + k
+            gap = y[r] - gaps[r] / 2 if r <= row else y[row] + gaps[r] / 2
+            straps.append([STATES[state][k % 2], gap, strap_x[STATES[state][k % 2]]])
+            if first + k <= row:
+                below[first + k] = straps[-1]
+            if k > 0:
+                above[first + k - 1] = straps[-1]
+        row += 1
+
+    # units, each top plate to its strap and bottom plate to its track
+    for (c, r), found in grid.items():
+        unit(top, x[c], y[r], found.side if found else side)
+        if found is None:
+            if 0 < c < columns - 1 and 0 < r < rows - 1:
+                join_ring(top, x[c], x[0] if c == 1 else x[-1], y[r], plate, inset)
+            continue
+
+        strap = [s for s in (below[r], above[r]) if s[0] == found.top]
+        if not strap:
+            sys.exit(f"{found.name}: no {found.top} strap beside row {r}")
+        strap = strap[0]
+        strap[2] = max(strap[2], x[c])
+        offset = min(TV2_OFFSET, found.side / 2 - TOP_INSET - TV2_SIZE / 2 - 0.5)
+        sign = 1 if strap[1] > y[r] else -1
+        via = y[r] + sign * offset
+        square(top, TOPVIA2, x[c], via, TV2_SIZE)
+        box(top, TOPMETAL2, x[c] - TAB / 2, via - sign * (TV2_SIZE / 2 + 0.5),
+            x[c] + TAB / 2, strap[1])
+
+        if found.bottom == "vss":
+            track = track_y(r, ("vss", x[0] if c < columns // 2 else x[-1]))
+        else:
+            track = track_y(r, (found.bottom, bus_x[found.bottom]))
+        if abs(track - y[r]) > plate - 0.2:
+            box(top, METAL5, x[c] - PLATE_STUB / 2, y[r], x[c] + PLATE_STUB / 2,
+                track + (0.2 if track > y[r] else -0.2))
+        square(top, VIA4, x[c], track, VIA)
+
+    # ring: its plates joined into bands, both tied to vss by TopVia1
+    for cx in (x[0], x[-1]):
+        box(top, METAL5, cx - plate, y[0] - plate, cx + plate, y[-1] + plate)
+        box(top, TOPMETAL1, cx - inset, y[0] - inset, cx + inset, y[-1] + inset)
+        for r in range(rows - 1):
+            square(top, TOPVIA1, cx, (y[r] + y[r + 1]) / 2, TV1_SIZE)
+    for cy in (y[0], y[-1]):
+        box(top, METAL5, x[0] - plate, cy - plate, x[-1] + plate, cy + plate)
+        box(top, TOPMETAL1, x[0] - inset, cy - inset, x[-1] + inset, cy + inset)
+        for c in range(columns - 1):
+            square(top, TOPVIA1, (x[c] + x[c + 1]) / 2, cy, TV1_SIZE)
+
+    # ring to the vss strap at every row
+    vss = strap_x["vss"]
+    for cy in y:
+        box(top, METAL5, vss - STRAP / 2, cy - VSS_BAR / 2, x[0] - plate,
+            cy + VSS_BAR / 2)
+        for k in (-1, 0, 1):
+            square(top, VIA4, vss, cy + 0.5 * k, VIA)
+    low, high = spans["vss"]
+    spans["vss"] = [min(low, y[0] - VSS_BAR / 2), max(high, y[-1] + VSS_BAR / 2)]
+
+    # node straps from their last unit to their Metal4 straps
+    for net, gap, reach in straps:
+        box(top, TOPMETAL2, strap_x[net] - TM2_STRAP / 2, gap - TM2_STRAP / 2,
+            reach + TAB / 2, gap + TM2_STRAP / 2)
+        drop(top, strap_x[net], gap)
+        low, high = spans.get(net, [gap, gap])
+        spans[net] = [min(low, gap), max(high, gap)]
+
+    # tracks, with a Via4 into the ring or a Via3 onto the bus, each bus
+    # labelled on its lowest track
+    bus_span = {}
+    for r, (_, row_slots) in enumerate(slots):
+        for (net, end), (_, low, high) in row_slots.items():
+            track = track_y(r, (net, end))
+            box(top, METAL4, low, track - PLATE_TRACK / 2, high,
+                track + PLATE_TRACK / 2)
+            square(top, VIA4 if net == "vss" else VIA3, end, track, VIA)
+            if net != "vss":
+                first, last = bus_span.get(net, [track, track])
+                bus_span[net] = [min(first, track), max(last, track)]
+    for net, (low, high) in bus_span.items():
+        box(top, METAL3, bus_x[net] - BUS / 2, low - 0.5, bus_x[net] + BUS / 2,
+            high + 0.5)
+        top.add(gdstk.Label(net, (bus_x[net], low), layer=PIN_TEXT[0],
+                            texttype=PIN_TEXT[1]))
+
+
+def join_ring(cell, cx, ring_x, cy, plate, inset):
+    """Both plates of a spare unit merged into the ring beside it."""
+    box(cell, METAL5, cx, cy - plate, ring_x, cy + plate)
+    box(cell, TOPMETAL1, cx, cy - inset, ring_x, cy + inset)
 
 
 def unit(cell, cx, cy, side):
@@ -408,7 +617,7 @@ def drop(cell, x, y):
     """TopMetal2 down to a Metal4 strap."""
     square(cell, TOPVIA2, x, y, TV2_SIZE)
     square(cell, TOPMETAL1, x, y, 2.0)
-    square(cell, TOPVIA1, x, y, 0.42)
+    square(cell, TOPVIA1, x, y, TV1_SIZE)
     square(cell, METAL5, x, y, 1.0)
     square(cell, VIA4, x, y, VIA)
 
@@ -421,7 +630,7 @@ def build(output=OUTPUT):
     library = gdstk.Library("gyro_core", unit=1e-6, precision=1e-9)
     npn, ptap = kit_cells(library)
     top = library.new_cell("gyro_core")
-    sides = cap_side()
+    array = cap_array(cap_units())
 
     # straps right of the transistor rows, vss nearest the capacitors
     rows = device_rows()
@@ -433,8 +642,7 @@ def build(output=OUTPUT):
     strap_x = {net: zone + STRAP_PITCH * k for k, net in enumerate(order)}
 
     height, spans = draw_transistors(top, npn, ptap, strap_x)
-    draw_capacitors(top, strap_x["vss"] + 6.0, height / 2, strap_x, sides,
-                    spans)
+    draw_capacitors(top, strap_x["vss"] + 6.0, height / 2, strap_x, spans, array)
 
     # straps over the span of their own tracks, each labelled at its top
     for net, x in strap_x.items():
