@@ -390,28 +390,32 @@ def state_sites(units, plus, minus, half):
             odd.append(group)
         orbits += [(group, group)] * (count // 2)
     shared = [(odd[k], odd[k + 1]) for k in range(0, len(odd) - 1, 2)]
-    ends = [(odd[-1], None)] if len(odd) % 2 else []
+    single = [(odd[-1], None)] if len(odd) % 2 else []
+    used = len(shared) + len(orbits) + len(single)
+    rows = -(-used // half)
+    spare = rows * half - used
+    if single and spare > (rows - 1) * half:
+        sys.exit(f"{plus}, {minus}: no row end left for the odd group "
+                 f"{odd[-1]}, change COLUMNS")
 
-    rows = -(-(len(shared) + len(orbits) + len(ends)) // half)
-    ends += [(None, None)] * (rows * half - len(shared) - len(orbits) - len(ends))
-    if len(ends) > rows:
-        sys.exit(f"{plus}, {minus}: {len(ends)} orbits for {rows} row ends, "
-                 f"change COLUMNS")
-
-    # row ends first, then outward from the centre
-    places = [(0, (2 * k + 1) * rows // (2 * len(ends))) for k in range(len(ends))]
+    # spare orbits fill the row ends inward, the odd orbit keeps the end of
+    # the inner row to itself, and the groups go outward from the centre
+    places = [(c, r) for c in range(half) for r in range(rows)
+              if not single or r < rows - 1][:spare]
+    places += [(0, rows - 1)] if single else []
     places += sorted(((c, r) for c in range(half) for r in range(rows)
                       if (c, r) not in places),
                      key=lambda p: ((half - 0.5 - p[0]) ** 2 + (rows - 0.5 - p[1]) ** 2,
                                     -p[1], -p[0]))
+    kinds = [(None, None)] * spare + single + shared + orbits
 
     sites = {}
-    for (column, row), (first, second) in zip(places, ends + shared + orbits):
+    for (column, row), (first, second) in zip(places, kinds):
         mirror_column, mirror_row = 2 * half - 1 - column, 2 * rows - 1 - row
         corners = [(column, row), (mirror_column, mirror_row),
                    (mirror_column, row), (column, mirror_row)]
-        kinds = [(plus, first), (plus, second), (minus, first), (minus, second)]
-        for corner, (node, group) in zip(corners, kinds):
+        owners = [(plus, first), (plus, second), (minus, first), (minus, second)]
+        for corner, (node, group) in zip(corners, owners):
             sites[corner] = groups[group][node].pop(0) if group else None
     return sites, 2 * rows
 
@@ -518,7 +522,8 @@ def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
         unit(top, x[c], y[r], found.side if found else side)
         if found is None:
             if 0 < c < columns - 1 and 0 < r < rows - 1:
-                join_ring(top, x[c], x[0] if c == 1 else x[-1], y[r], plate, inset)
+                join_ring(top, x[c], x[0] if c < columns // 2 else x[-1], y[r],
+                          plate, inset)
             continue
 
         strap = [s for s in (below[r], above[r]) if s[0] == found.top]
@@ -592,7 +597,8 @@ def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
 
 
 def join_ring(cell, cx, ring_x, cy, plate, inset):
-    """Both plates of a spare unit merged into the ring beside it."""
+    """Both plates of a spare unit merged into the ring, over any spares
+    between."""
     box(cell, METAL5, cx, cy - plate, ring_x, cy + plate)
     box(cell, TOPMETAL1, cx, cy - inset, ring_x, cy + inset)
 

@@ -57,38 +57,102 @@ def test_a_lost_quad_is_refused(monkeypatch):
 # Capacitor array
 # ----------------------------------------------------------------------------
 
-def test_capacitor_nets_share_the_centre():
-    for net in gyro_core.CAP_NETS.values():
-        units = [(c, r) for c in range(6) for r in range(6)
-                 if gyro_core.cap_net(c, r) == net]
-        assert len(units) == 4
-        assert centroid(units) == (2.5, 2.5), net
+def bank(path, counts, skip=()):
+    """A schematic with counts[group] units at each node, less those named."""
+    lines = []
+    for node in ("c1p", "c1n", "c2p", "c2n"):
+        for group, count in counts.items():
+            bottom = "vss" if group == "vss" else f"p{node[1:]}_{group}"
+            for k in range(count):
+                name = f"xc_{node[1:]}_{group}_{k + 1}"
+                if name not in skip:
+                    lines.append(f"{name:18} {node:9} {bottom:9} cap_cmim w=4.58u l=4.58u")
+    path.write_text("\n".join(lines) + "\n")
+    return gyro_core.cap_units(path)
 
 
-def test_ring_is_dummies():
-    ring = [(c, r) for c in range(6) for r in range(6)
-            if c in (0, 5) or r in (0, 5)]
-    assert {gyro_core.cap_net(c, r) for c, r in ring} == {"vss"}
+def groups(grid):
+    """(top, group) -> [(column, row)] of every placed unit."""
+    places = {}
+    for place, unit in grid.items():
+        if unit:
+            places.setdefault((unit.top, unit.group), []).append(place)
+    return places
 
 
-# ----------------------------------------------------------------------------
-# Capacitor size from the schematic
-# ----------------------------------------------------------------------------
+def check_array(units, columns=gyro_core.COLUMNS):
+    grid, states = gyro_core.cap_array(units, columns)
+    width = max(c for c, _ in grid) + 1
+    height = len(states)
+    centre = ((width - 1) / 2, (height - 1) / 2)
 
-def test_side_read_from_schematic(tmp_path, monkeypatch):
-    schematic = tmp_path / "gyro_core.spice"
-    schematic.write_text("xc_1p_1      c1p       vss       cap_cmim w=28.5u l=28.5u\n"
-                         "xc_2p_1      c2p       vss       cap_cmim w=27.1u l=27.1u\n")
-    monkeypatch.setattr(gyro_core, "SCHEMATIC", schematic)
-    assert gyro_core.cap_side() == {"1": 28.5, "2": 27.1}
+    # every unit once
+    placed = sorted(unit.name for unit in grid.values() if unit)
+    assert placed == sorted(unit.name for unit in units)
+
+    # - node the mirror of the + node, both centred where the count is even
+    places = groups(grid)
+    for plus, minus in gyro_core.STATES.values():
+        for (top, group), sites in places.items():
+            if top != plus:
+                continue
+            mirrored = sorted((width - 1 - c, r) for c, r in sites)
+            assert mirrored == sorted(places[(minus, group)]), (plus, group)
+            assert centroid(sites)[1] == centroid(places[(minus, group)])[1]
+            if len(sites) % 2 == 0:
+                assert centroid(sites) == centroid(places[(minus, group)]) == centre
+
+    # ring and spares on vss, each spare with only spares between it and the ring
+    for (c, r), unit in grid.items():
+        if c in (0, width - 1) or r in (0, height - 1):
+            assert unit is None
+        elif unit is None:
+            outward = range(1, c) if c < width // 2 else range(c + 1, width - 1)
+            assert all(grid[(k, r)] is None for k in outward)
+    return grid, states
 
 
-def test_missing_capacitor_fails(tmp_path, monkeypatch):
-    schematic = tmp_path / "gyro_core.spice"
-    schematic.write_text("xc_1p_1      c1p       vss       cap_cmim w=28.5u l=28.5u\n")
-    monkeypatch.setattr(gyro_core, "SCHEMATIC", schematic)
+def test_every_unit_of_the_schematic_is_placed_once():
+    units = gyro_core.cap_units()
+    assert len(units) == 776
+    check_array(units)
+
+
+def test_units_read_with_their_nets(tmp_path):
+    units = bank(tmp_path / "bank.spice", {"vss": 1, "a0": 1, "bf": 1})
+    found = {(u.name, u.top, u.bottom, u.side, u.group) for u in units}
+    assert ("xc_1p_vss_1", "c1p", "vss", 4.58, "vss") in found
+    assert ("xc_2n_bf_1", "c2n", "p2n_bf", 4.58, "bf") in found
+    assert len(units) == 12
+
+
+@pytest.mark.parametrize("counts", [
+    {"vss": 18, "a0": 1, "a1": 2, "a5": 32, "bf": 54, "b0": 1, "b5": 32},
+    {"vss": 17, "a0": 1, "a1": 2, "bf": 46, "b0": 1},
+    {"vss": 3, "a0": 1, "bf": 5},
+])
+def test_counts_changed_in_the_schematic(tmp_path, counts):
+    check_array(bank(tmp_path / "bank.spice", counts), columns=8)
+
+
+def test_unequal_halves_fail(tmp_path):
+    units = bank(tmp_path / "bank.spice", {"vss": 2, "a1": 2},
+                 skip=["xc_1n_a1_2"])
     with pytest.raises(SystemExit):
-        gyro_core.cap_side()
+        gyro_core.cap_array(units)
+
+
+@pytest.mark.parametrize("line", [
+    "xc_1p_a0_1 c1p p1n_a0 cap_cmim w=4.58u l=4.58u",
+    "xc_1p_a0_1 c1p p1p_a0 cap_cmim w=4.58u l=4.6u",
+    "xc_1p_a0_1 k_up p1p_a0 cap_cmim w=4.58u l=4.58u",
+    "",
+])
+def test_garbled_schematic_fails(tmp_path, line):
+    path = tmp_path / "bank.spice"
+    path.write_text(line + "\n")
+    with pytest.raises(SystemExit):
+        gyro_core.cap_units(path)
 
 
 # ----------------------------------------------------------------------------
