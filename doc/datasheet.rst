@@ -56,12 +56,16 @@ gyro_out     16-unit copies of x2+ and x2- into the load                 schemat
 1.2 Core layout
 ~~~~~~~~~~~~~~~
 
-gyro_core holds the 256 npn13G2 units and 16 cap_cmim units of both
-integrators on 91940 um2. It is drawn by layout/gyro_core.py with the
-halves of each coefficient interleaved in common-centroid quads and the
-capacitors in a 4 x 4 common-centroid array inside a dummy ring. The
-sign-off run of the drawn core (section 4.1) found zero DRC errors in the
-kit's KLayout deck and an LVS match in netgen.
+gyro_core holds the 256 npn13G2 units and 776 cap_cmim units of both
+integrators on 210720 um2. It is drawn by layout/gyro_core.py, which reads
+the capacitor units and their nets from the schematic. The halves of each
+coefficient are interleaved in common-centroid quads. The capacitor units
+sit in one array inside a ring of dummies on vss, with the rows of C1
+above and below those of C2. The - node is the mirror image of the +
+node, and every group of even count is centred on the array. The switched
+bottom plates reach their ports on Metal3 buses in a channel down the
+middle of the array. The sign-off run of the drawn core (section 4.1)
+found zero DRC errors in the kit's KLayout deck and an LVS match in netgen.
 
 .. figure:: plots/gyro_core_layout.png
 
