@@ -485,6 +485,7 @@ def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
             ends[k:k + 1] = [high]
             row_slots[run] = (k, low, high)
         slots.append((len(ends), row_slots))
+
     # rows from the bottom, each gap wide enough for the tracks on both
     # sides and the same as its mirror, two straps where the states meet
     gaps = [max(pitch_x, (slots[r - 1][0] + slots[r][0]) / 2 * PLATE_PITCH + 1.0)
