@@ -25,7 +25,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 def test_flatten_hierarchy():
     subckts = netlist.parse((CASES / "hierarchy.spice").read_text())
     hbts = netlist.flatten_hbts(subckts, "gyrologfilter", "xdut",
-                                ["vdd", "0", "en", "inp", "inn", "outp", "outn"])
+                                netlist.MACRO_PORTS)
     found = {h.name: (h.collector, h.emitter) for h in hbts}
     assert found == {
         "xdut.xleft.xq_top": ("vdd", "xdut.mid"),
@@ -63,8 +63,9 @@ def test_probe_files_are_current():
 
 def test_hint_nets_of_hierarchy():
     subckts = netlist.parse((CASES / "hierarchy.spice").read_text())
-    assert netlist.hint_nets(subckts) == ["en", "inp", "inn", "outp", "outn",
-                                          "xdut.mid"]
+    assert netlist.hint_nets(subckts) == [
+        "en", "sr", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5",
+        "inp", "inn", "outp", "outn", "xdut.mid"]
 
 
 def test_flatten_nets_finds_inner_nets():
