@@ -133,6 +133,10 @@ def crossing(x, y, target, name):
 
 WRDATA_SETTINGS = "set wr_singlescale\nset wr_vecnames\nset numdgt=12"
 
+# records of one bias point
+POINT_COLUMNS = ("ic", "ib", "vbe", "re", "xre", "tnom")
+SWEEP_COLUMNS = ("frequency", "ic1", "h21")
+
 
 def hbt_bias(folder, corner):
     header = corner_header(corner, [("cornerHBT.lib", CORNERS[corner][0])])
@@ -201,25 +205,41 @@ set num_threads=1
 
     rows = []
     for index, current in enumerate(CURRENTS_A):
-        point = read_wrdata(folder / f"op{index}.dat", ["ic", "ib", "vbe", "re", "xre", "tnom"])
-        sweep = read_wrdata(folder / f"ac{index}.dat", ["frequency", "ic1", "h21"])
-        ic, ib, vbe, re, xre, tnom = (float(point[key][0])
-                                      for key in ("ic", "ib", "vbe", "re", "xre", "tnom"))
-        if abs(ic / current - 1) > 2e-3 or ib <= 0 or re <= 0:
-            raise SweepError(f"npn13G2 {corner}: bias missed at {current:.4g} A")
-
-        gm = float(sweep["ic1"][0])
-        frequency, h21 = sweep["frequency"], sweep["h21"]
-        beta_ac = float(h21[0])
-        above = np.nonzero(h21 <= beta_ac / 10)[0]
-        if above.size == 0 or h21[above[0]] < 3:
-            raise SweepError(f"npn13G2 {corner}: no -20 dB/decade region at {current:.4g} A")
-        ft = float(frequency[above[0]] * h21[above[0]])
-
-        kelvin = CORNERS[corner][2] + ZERO_CELSIUS
-        re_hot = re * (kelvin / (tnom + ZERO_CELSIUS)) ** xre
-        rows.append([corner, current * 1e6, vbe, gm * 1e3, ic / ib, ft * 1e-9, re_hot])
+        point = read_wrdata(folder / f"op{index}.dat", list(POINT_COLUMNS))
+        sweep = read_wrdata(folder / f"ac{index}.dat", list(SWEEP_COLUMNS))
+        rows.append(hbt_row(corner, current, point, sweep))
     return rows
+
+
+def transit_frequency(frequency, h21, label):
+    """f |h21| at the first point where |h21| has fallen a decade below beta."""
+    frequency = np.asarray(frequency, dtype=float)
+    h21 = np.asarray(h21, dtype=float)
+    if frequency.shape != h21.shape or frequency.ndim != 1 or frequency.size < 2 \
+            or np.any(np.diff(frequency) <= 0):
+        raise SweepError(f"{label}: h21 is not a rising frequency sweep")
+    beta_ac = float(h21[0])
+    above = np.nonzero(h21 <= beta_ac / 10)[0]
+    if above.size == 0 or h21[above[0]] < 3:
+        raise SweepError(f"{label}: no -20 dB/decade region")
+    return float(frequency[above[0]] * h21[above[0]])
+
+
+def hot_resistance(re, xre, tnom_c, temp_c):
+    """RE of the model card at temp_c, scaled from tnom_c by XRE."""
+    return re * ((temp_c + ZERO_CELSIUS) / (tnom_c + ZERO_CELSIUS)) ** xre
+
+
+def hbt_row(corner, current, point, sweep):
+    """One npn13G2 table row from its operating point and ac records."""
+    label = f"npn13G2 {corner} at {current:.4g} A"
+    ic, ib, vbe, re, xre, tnom = (float(point[key][0]) for key in POINT_COLUMNS)
+    if abs(ic / current - 1) > 2e-3 or ib <= 0 or re <= 0:
+        raise SweepError(f"{label}: bias missed")
+    gm = float(sweep["ic1"][0])
+    ft = transit_frequency(sweep["frequency"], sweep["h21"], label)
+    re_hot = hot_resistance(re, xre, tnom, CORNERS[corner][2])
+    return [corner, current * 1e6, vbe, gm * 1e3, ic / ib, ft * 1e-9, re_hot]
 
 
 # ----------------------------------------------------------------------------
@@ -266,21 +286,35 @@ wrdata pmos.dat {currents_p}
         table = read_wrdata(folder / source, ["v-sweep"] + names)
         vgs = table["v-sweep"]
         for (width, length, fingers), name in zip(MOS_SIZES, names):
-            drain = np.abs(table[name])
-            slope = np.gradient(drain, vgs)
+            label = f"{kind} {width}/{length} {corner}"
             for current in CURRENTS_A:
-                label = f"{kind} {width}/{length} {corner}"
-                if current > drain.max():
+                found = mos_point(vgs, table[name], current, label)
+                if found is None:
                     print(f"{label}: {current * 1e6:.4g} uA needs |VGS| above "
                           f"{VGS_STOP_V} V, row left out", flush=True)
                     continue
-                gate = crossing(vgs, drain, current, label)
-                gm = float(np.interp(gate, vgs, slope))
-                if gm <= 0:
-                    raise SweepError(f"{label}: gm not positive at {current:.4g} A")
+                gate, gm = found
                 rows.append([corner, kind, width, length, current * 1e6, gate,
                              gm * 1e3, gm / current])
     return rows
+
+
+def mos_point(vgs, drain, current, label):
+    """|VGS| and gm at a drain current, or None above the largest |Id|."""
+    vgs = np.asarray(vgs, dtype=float)
+    drain = np.abs(np.asarray(drain, dtype=float))
+    if vgs.shape != drain.shape or vgs.ndim != 1 or vgs.size < 3:
+        raise SweepError(f"{label}: |VGS| and |Id| do not pair up")
+    order = np.argsort(vgs)
+    vgs, drain = vgs[order], drain[order]
+    if current > drain.max():
+        return None
+    slope = np.gradient(drain, vgs)
+    gate = crossing(vgs, drain, current, label)
+    gm = float(np.interp(gate, vgs, slope))
+    if gm <= 0:
+        raise SweepError(f"{label}: gm not positive at {current:.4g} A")
+    return gate, gm
 
 
 # ----------------------------------------------------------------------------
