@@ -45,9 +45,9 @@ crossings: layout
 sensitivity:
 	signoff sim benches/blocks.toml sensitivity --corner tt --at vcm_in=1.35 --samples 0 -j 1
 
-# full-scale tone on ten mismatch samples, typical corner
+# full-scale tone on ten mismatch samples (seeds 1 to 10), typical corner
 samples:
-	TONE_WORKERS=1 signoff sim $(CONFIG) tone --corner tt --at vcm_in=1.35 --samples 10 -j $(JOBS)
+	signoff sim $(CONFIG) tone --corner tt --at vcm_in=1.35 --samples 10 -j $(JOBS)
 
 # ac bench on ten mismatch samples at the slow and fast corners, drawn core
 # as extracted

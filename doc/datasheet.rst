@@ -265,10 +265,11 @@ scale are therefore outside the safe range (section 7, overdrive_vce).
    extracted core.
 
 Under mismatch the second harmonic of splits between the + and - groups of
-npn13G2 units dominates. The tone bench runs one fixed mismatch sample
-(seed 7) beside each nominal tone, and in the sign-off run it gave -38.1 dBc
-at tt, -38.7 and -38.6 dBc at ss_cold and -37.5 dBc at ff_hot. Ten samples
-at tt (``make samples``, schematic core, before the core was drawn) gave
+npn13G2 units dominates. The tone bench runs the nominal tone only, and
+``make samples`` runs it on ten mismatch samples at tt outside CI. Seed 7,
+which is sample 7 there, gave -38.1 dBc at tt, -38.7 and -38.6 dBc at
+ss_cold and -37.5 dBc at ff_hot in the last sign-off run that held it
+beside the nominal tone. Ten samples at tt (``make samples``, schematic core, before the core was drawn) gave
 -42.3 to -25.0 dBc, five of them above -35 dBc. No row of the specification
 holds THD under mismatch (section 7, thd_mismatch).
 

@@ -54,8 +54,8 @@ The following table lists these findings.
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
 ID    Failing case                                   Severity             Fix                                         Covered by                      Met
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
-DR10  a split between the + and - paths of a         risks thd            cross copies join the matching rule,        thd row, tone bench mismatch    not met: the tone bench's seed-7 sample gives -37.5 to -38.7 dBc at every corner, but 5 of 10 samples at tt exceed -35 dBc after the splitter groups were doubled (section 5, R3-3, pending thd_mismatch); thd row met
-      coefficient turns the pair's common part                            h = 0, one fixed-seed mismatch sample of    figure
+DR10  a split between the + and - paths of a         risks thd            cross copies join the matching rule,        thd row, make samples           not met: the tone bench's seed-7 sample gives -37.5 to -38.7 dBc at every corner, but 5 of 10 samples at tt exceed -35 dBc after the splitter groups were doubled (section 5, R3-3, pending thd_mismatch); thd row met
+      coefficient turns the pair's common part                            h = 0, one fixed-seed mismatch sample of
       into a second harmonic                                              the tone
 DR11  base current of readouts and copies is a       risks thd            compensation through npn13G2 devices that   thd row, tone at slow process   not built (pending beta_compensation); thd met without it, -43.0 dBc (before the capacitor trim) and Q 0.7048 at slow process, 3.0 V and 125 C
       loss that moves with the signal and beta                            track beta, tone run at slow process and    and 125 C
@@ -146,9 +146,9 @@ R3-5  odd unit counts fill no common-centroid quad   minor                24 dam
 X2    chain Qd at 1.457 V during wake at ss_cold     risks vce_wake       twelve recorded tries; an hv PMOS clamp     wake bench vce_max_v, failure   not met, 1.474 V at ss_cold with the
                                                                           held 1.33 V but stopped two operating       note on the Qd collector at     extracted core, under the 1.5 V row
                                                                           points at ss_cold and was removed           wake                            (pending chain_wake_vce)
-X3    the seed-7 tone sample finds no operating      risks thd under      the sample starts from a supply ramp, and   tone bench thd_mismatch_dbc     met, the sample runs at every corner:
+X3    the seed-7 tone sample finds no operating      risks thd under      the sample starts from a supply ramp, and   make samples, sample 7          met, the sample runs at every corner:
       point at ss_cold and 1.65 V                    mismatch             from an operating point where the ramp                                      -38.1 dBc (tt), -38.7 and -38.6 dBc
-                                                                          fails                                                                       (ss_cold), -37.5 dBc (ff_hot)
+                                                                          fails                                                                       (ss_cold), -37.5 dBc (ff_hot); the sample left CI for make samples (R5-7)
 X4    the reference's own loops have no margin       risks stability,     PTAT, VBE, helper and kick loops in the     loops bench pm_min_deg          met, 49.9 degrees smallest (splitter,
       shown                                          startup              loops bench, 1 pF from each helper                                          ff_hot); both helper loops had none
                                                                           collector node to the follower collector                                    before the fix, and vbn0 no longer

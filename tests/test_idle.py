@@ -48,7 +48,7 @@ def test_averages_after_settling():
 
 
 # ----------------------------------------------------------------------------
-# Mismatch header of the tone sample
+# Tone deck under a command bench
 # ----------------------------------------------------------------------------
 
 HEADER = """* ss_cold
@@ -62,21 +62,6 @@ HEADER = """* ss_cold
 .temp -40
 """
 
-
-def test_mismatch_header_switches_every_family():
-    text = tone.mismatch_header(HEADER)
-    assert ".lib /kit/cornerHBT.lib hbt_wcs_mismatch" in text
-    assert ".lib /kit/cornerMOShv.lib mos_ss_mismatch" in text
-    assert ".lib /kit/cornerDIO.lib dio_ss\n" in text
-    assert f".option seed={tone.SEED}" in text
-    assert ".option seed=1\n" not in text
-    with pytest.raises(MeasureError):
-        tone.mismatch_header(HEADER.replace("cornerHBT", "cornerXYZ"))
-
-
-# ----------------------------------------------------------------------------
-# Tone deck under a command bench
-# ----------------------------------------------------------------------------
 
 DECK = """title line
 .param vcm_in=1.5

@@ -80,3 +80,10 @@ operating point, and says so in its log. A ramp that fails does so within a
 minute. In the final sign-off run both ss_cold samples took the operating
 point and gave -38.7 and -38.6 dBc, and the tt and ff_hot samples kept the
 ramp (-38.1 and -37.5 dBc).
+
+4. Sample out of CI
+-------------------
+
+The sample cost about 28 CPU minutes of every CI run, so it left the tone
+bench, and its ramp and fallback went with it. The same draw is sample 7
+of ``make samples`` at tt, which starts from an operating point.

@@ -5,9 +5,8 @@
 Second harmonic of mismatched parts above the THD limit
 =======================================================
 
-The tone bench runs one fixed-seed mismatch sample (seed 7) beside each
-nominal tone, as design review DR10 asks. Ten samples of the same bench
-(``make samples``: ``signoff sim`` at tt, vcm_in 1.35 V, the kit's mismatch
+Design review DR10 asks for the full-scale tone on mismatch samples. Ten
+samples of the tone bench (``make samples``: ``signoff sim`` at tt, vcm_in 1.35 V, the kit's mismatch
 sections, signoff's sample seeds 1 to 10, schematic) gave the THD below on
 the first whole circuit. Six of ten are above -35 dBc. The nominal run gives
 -51.0 dBc. The aim is at least eight of ten samples below -35 dBc.
