@@ -77,7 +77,7 @@ LOOPS = [
     Loop("kick", "gyro_ptat", "xreference", r"xmn_su", 1, "su_g"),
 ]
 
-SWEEP = "dec 20 1k 200g"
+SWEEP = "dec 10 1k 200g"
 
 # ----------------------------------------------------------------------------
 # Netlist surgery
@@ -101,8 +101,8 @@ def subckt_span(lines, name):
 def cut_copy(text, loop, suffix="_loop"):
     """A copy of loop.cell, named with suffix, with probe sources at the cut.
 
-    The probe sources are vprobe (AC voltage {probe_v}, + on the load side)
-    and iprobe (AC current {probe_i} into the load side).
+    The probe sources are vprobe (AC voltage, + on the load side) and
+    iprobe (AC current into the load side), set up for the voltage injection.
     """
     lines = text.splitlines()
     start, end = subckt_span(lines, loop.cell)
@@ -125,8 +125,8 @@ def cut_copy(text, loop, suffix="_loop"):
         copy.append(" ".join(fields))
     if cut == 0:
         raise MeasureError(f"no device of {loop.cell} matches {loop.devices}")
-    copy[-1:-1] = [f"vprobe {load} {loop.net} dc 0 ac {{probe_v}}",
-                   f"iprobe 0 {load} dc 0 ac {{probe_i}}"]
+    copy[-1:-1] = [f"vprobe {load} {loop.net} dc 0 ac 1",
+                   f"iprobe 0 {load} dc 0 ac 0"]
     return "\n".join(copy) + "\n", cut
 
 
@@ -242,13 +242,13 @@ def deck(header, cells, top, loop, records):
         path = f"xdut.{loop.instance}"
     node = f"{path}.{loop.net}_loop"
     source = f"v.{path}.vprobe"
-    # both injections in one run, one after the other
+    # Both injections share one run. Each ac solves its own operating point
+    # (about 16 s of the macro at tt), so no op or reset goes before it. A
+    # trial gave the same records with alter as with alterparam and reset.
     runs = []
     for (_, probe_v, probe_i), record in zip(INJECTIONS, records):
-        runs += [f"alterparam probe_v={probe_v}",
-                 f"alterparam probe_i={probe_i}",
-                 "reset",
-                 "op",
+        runs += [f"alter @{source}[acmag]={probe_v}",
+                 f"alter @i.{path}.iprobe[acmag]={probe_i}",
                  f"ac {SWEEP}",
                  f"wrdata {record} v({node}) i({source})"]
     # Self-heating off, as in harness.inc. The cells set it on, and their
@@ -259,7 +259,7 @@ def deck(header, cells, top, loop, records):
     return "\n".join([
         f"gyrologfilter loop {loop.name}",
         f".include {header}",
-        ".param vcm_in=1.5 probe_v=1 probe_i=0",
+        ".param vcm_in=1.5",
         ".param hbt_selft=0",
         cells, *circuit,
         ".option method=gear reltol=1e-4",

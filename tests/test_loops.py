@@ -92,8 +92,8 @@ def test_cut_copy_opens_only_the_listed_terminals():
     assert count == 2
     assert "xq_a1 out in_loop vss vss npn13G2 Nx=1" in lines
     assert "xq_b1 vdd out in vss npn13G2 Nx=1" in lines
-    assert "vprobe in_loop in dc 0 ac {probe_v}" in lines
-    assert "iprobe 0 in_loop dc 0 ac {probe_i}" in lines
+    assert "vprobe in_loop in dc 0 ac 1" in lines
+    assert "iprobe 0 in_loop dc 0 ac 0" in lines
     assert lines[-1] == ".ends"
 
 
@@ -131,12 +131,15 @@ def test_deck_runs_voltage_then_current():
     lines = loops.deck("header.spice", "", "", loop, RECORDS).splitlines()
     writes = [k for k, line in enumerate(lines) if line.startswith("wrdata")]
     assert [lines[k].split()[1] for k in writes] == RECORDS
-    # each record follows its own pair of probe settings and a reset
+    # each record follows its own pair of probe settings, with no reset or
+    # op, which would solve the operating point again
     for k, (voltage, current) in zip(writes, ((1, 0), (0, 1))):
-        block = lines[k - 5:k]
-        assert block[0] == f"alterparam probe_v={voltage}"
-        assert block[1] == f"alterparam probe_i={current}"
-        assert block[2] == "reset"
+        block = lines[k - 3:k]
+        assert block[0] == f"alter @v.xone.vprobe[acmag]={voltage}"
+        assert block[1] == f"alter @i.xone.iprobe[acmag]={current}"
+        assert block[2].startswith("ac ")
+    assert "reset" not in lines
+    assert "op" not in lines
 
 
 # ----------------------------------------------------------------------------
