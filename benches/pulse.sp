@@ -18,11 +18,11 @@ vdrive   drive    pulse    dc 0 ac 1
 .control
 set num_threads=1
 save v(outp) v(outn) v(drive)
-op
 ac dec 40 100k 20g
 let response = v(outp) - v(outn)
 wrdata ac.txt real(response) imag(response)
-tran 10p 120n 0 25p
+* 50 ns after the pulse the response is under 0.01% of its peak.
+tran 10p 70n 0 25p
 let output = v(outp) - v(outn)
 wrdata pulse.txt v(drive) output
 .endc
