@@ -291,8 +291,11 @@ def spiceinit(folder):
 def simulate(text, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(text)
+    # Included files such as benches/powerup.inc name $ROOT in their own
+    # .include lines, which ngspice reads from the environment.
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            capture_output=True, text=True, timeout=1800)
+                            capture_output=True, text=True, timeout=1800,
+                            env={**os.environ, "ROOT": str(ROOT)})
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {name}, see {name}.log")

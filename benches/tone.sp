@@ -9,7 +9,7 @@ gyrologfilter full-scale tone
 .include $ROOT/cells/gyrologfilter.spice
 .include $ROOT/benches/npn_nodes.inc
 
-venable  en_drive 0        {vdd}
+.include $ROOT/benches/powerup.inc
 * tone_level scales the 0.4 V full-scale peak
 vdrive   drive    0        dc 0 sin(0 {0.4 * tone_level} 5meg)
 
@@ -18,6 +18,8 @@ vdrive   drive    0        dc 0 sin(0 {0.4 * tone_level} 5meg)
 * Two periods after 200 ns of settling go to the FFT.
 .control
 set num_threads=1
+.include $ROOT/benches/powerup.ctl
+
 save v(outp) v(outn) v(drive)
 save @q.xdut.xout.xq_p1.qnpn13g2[ic]
 op
