@@ -70,58 +70,59 @@ cw_e2n     e2n      vss      8f
 cw_ia      ia       vss      8f
 cw_ib      ib       vss      8f
 
-* Bottom-plate routes to the switches beside the array, about 40 um each.
-cw_p1p_a0   p1p_a0   vss      8f
-cw_p1p_a1   p1p_a1   vss      8f
-cw_p1p_a2   p1p_a2   vss      8f
-cw_p1p_a3   p1p_a3   vss      8f
-cw_p1p_a4   p1p_a4   vss      8f
-cw_p1p_a5   p1p_a5   vss      8f
-cw_p1p_bf   p1p_bf   vss      8f
-cw_p1p_b0   p1p_b0   vss      8f
-cw_p1p_b1   p1p_b1   vss      8f
-cw_p1p_b2   p1p_b2   vss      8f
-cw_p1p_b3   p1p_b3   vss      8f
-cw_p1p_b4   p1p_b4   vss      8f
-cw_p1p_b5   p1p_b5   vss      8f
-cw_p1n_a0   p1n_a0   vss      8f
-cw_p1n_a1   p1n_a1   vss      8f
-cw_p1n_a2   p1n_a2   vss      8f
-cw_p1n_a3   p1n_a3   vss      8f
-cw_p1n_a4   p1n_a4   vss      8f
-cw_p1n_a5   p1n_a5   vss      8f
-cw_p1n_bf   p1n_bf   vss      8f
-cw_p1n_b0   p1n_b0   vss      8f
-cw_p1n_b1   p1n_b1   vss      8f
-cw_p1n_b2   p1n_b2   vss      8f
-cw_p1n_b3   p1n_b3   vss      8f
-cw_p1n_b4   p1n_b4   vss      8f
-cw_p1n_b5   p1n_b5   vss      8f
-cw_p2p_a0   p2p_a0   vss      8f
-cw_p2p_a1   p2p_a1   vss      8f
-cw_p2p_a2   p2p_a2   vss      8f
-cw_p2p_a3   p2p_a3   vss      8f
-cw_p2p_a4   p2p_a4   vss      8f
-cw_p2p_a5   p2p_a5   vss      8f
-cw_p2p_bf   p2p_bf   vss      8f
-cw_p2p_b0   p2p_b0   vss      8f
-cw_p2p_b1   p2p_b1   vss      8f
-cw_p2p_b2   p2p_b2   vss      8f
-cw_p2p_b3   p2p_b3   vss      8f
-cw_p2p_b4   p2p_b4   vss      8f
-cw_p2p_b5   p2p_b5   vss      8f
-cw_p2n_a0   p2n_a0   vss      8f
-cw_p2n_a1   p2n_a1   vss      8f
-cw_p2n_a2   p2n_a2   vss      8f
-cw_p2n_a3   p2n_a3   vss      8f
-cw_p2n_a4   p2n_a4   vss      8f
-cw_p2n_a5   p2n_a5   vss      8f
-cw_p2n_bf   p2n_bf   vss      8f
-cw_p2n_b0   p2n_b0   vss      8f
-cw_p2n_b1   p2n_b1   vss      8f
-cw_p2n_b2   p2n_b2   vss      8f
-cw_p2n_b3   p2n_b3   vss      8f
-cw_p2n_b4   p2n_b4   vss      8f
-cw_p2n_b5   p2n_b5   vss      8f
+* Bottom-plate routes to the switches, which sit at the ends of the array's
+* plate buses, about 10 um each.
+cw_p1p_a0   p1p_a0   vss      2f
+cw_p1p_a1   p1p_a1   vss      2f
+cw_p1p_a2   p1p_a2   vss      2f
+cw_p1p_a3   p1p_a3   vss      2f
+cw_p1p_a4   p1p_a4   vss      2f
+cw_p1p_a5   p1p_a5   vss      2f
+cw_p1p_bf   p1p_bf   vss      2f
+cw_p1p_b0   p1p_b0   vss      2f
+cw_p1p_b1   p1p_b1   vss      2f
+cw_p1p_b2   p1p_b2   vss      2f
+cw_p1p_b3   p1p_b3   vss      2f
+cw_p1p_b4   p1p_b4   vss      2f
+cw_p1p_b5   p1p_b5   vss      2f
+cw_p1n_a0   p1n_a0   vss      2f
+cw_p1n_a1   p1n_a1   vss      2f
+cw_p1n_a2   p1n_a2   vss      2f
+cw_p1n_a3   p1n_a3   vss      2f
+cw_p1n_a4   p1n_a4   vss      2f
+cw_p1n_a5   p1n_a5   vss      2f
+cw_p1n_bf   p1n_bf   vss      2f
+cw_p1n_b0   p1n_b0   vss      2f
+cw_p1n_b1   p1n_b1   vss      2f
+cw_p1n_b2   p1n_b2   vss      2f
+cw_p1n_b3   p1n_b3   vss      2f
+cw_p1n_b4   p1n_b4   vss      2f
+cw_p1n_b5   p1n_b5   vss      2f
+cw_p2p_a0   p2p_a0   vss      2f
+cw_p2p_a1   p2p_a1   vss      2f
+cw_p2p_a2   p2p_a2   vss      2f
+cw_p2p_a3   p2p_a3   vss      2f
+cw_p2p_a4   p2p_a4   vss      2f
+cw_p2p_a5   p2p_a5   vss      2f
+cw_p2p_bf   p2p_bf   vss      2f
+cw_p2p_b0   p2p_b0   vss      2f
+cw_p2p_b1   p2p_b1   vss      2f
+cw_p2p_b2   p2p_b2   vss      2f
+cw_p2p_b3   p2p_b3   vss      2f
+cw_p2p_b4   p2p_b4   vss      2f
+cw_p2p_b5   p2p_b5   vss      2f
+cw_p2n_a0   p2n_a0   vss      2f
+cw_p2n_a1   p2n_a1   vss      2f
+cw_p2n_a2   p2n_a2   vss      2f
+cw_p2n_a3   p2n_a3   vss      2f
+cw_p2n_a4   p2n_a4   vss      2f
+cw_p2n_a5   p2n_a5   vss      2f
+cw_p2n_bf   p2n_bf   vss      2f
+cw_p2n_b0   p2n_b0   vss      2f
+cw_p2n_b1   p2n_b1   vss      2f
+cw_p2n_b2   p2n_b2   vss      2f
+cw_p2n_b3   p2n_b3   vss      2f
+cw_p2n_b4   p2n_b4   vss      2f
+cw_p2n_b5   p2n_b5   vss      2f
 
 .ends
