@@ -102,6 +102,9 @@ TAB       = 2.0         # TopMetal2 from a unit to its strap
 PLATE_TRACK, PLATE_PITCH = 0.22, 0.8    # Metal4 bottom-plate tracks
 PLATE_SPACE = 1.0       # between runs that share a track
 PLATE_STUB = 0.3        # Metal5 from a plate to a track outside it
+TRACK_CLEAR = 0.9       # from a plate's edge to the nearest track
+LINK      = 1.0         # Metal5 between plates of one net
+STUB_OFFSET = 1.2       # channel stubs off the row's centre
 BUS, BUS_PITCH = 0.22, 1.2              # Metal3 bottom-plate buses
 TV1_SIZE  = 0.42
 VSS_BAR   = 2.0         # Metal5 from the ring to the vss strap
@@ -361,16 +364,31 @@ def cap_units(schematic=None):
     return units
 
 
+def snake(half, rows):
+    """A quadrant's sites in filling order, from the centre row outward.
+
+    The centre row starts at the channel and each row runs back the other
+    way, so any run of the order is one piece joined plate to plate.
+    """
+    order = []
+    for k, row in enumerate(range(rows - 1, -1, -1)):
+        columns = range(half - 1, -1, -1) if k % 2 == 0 else range(half)
+        order += [(column, row) for column in columns]
+    return order
+
+
 def state_sites(units, plus, minus, half):
     """One state's sites in its own rows, {(column, row): Unit or None}.
 
     Sites come in orbits of four, mirrored about both centre lines. The +
     node takes a site and its point reflection, the - node the other two,
     so the - node is the + node mirrored about the vertical centre line and
-    each group of either node is centred. Groups with an odd count share
-    orbits in pairs. Groups are nested around the centre, smallest
-    innermost, which keeps their bottom-plate tracks short and few to a
-    row. Spare sites stay at the ends of rows, next to the ring they join.
+    each group of either node is centred. Each half row holds one node.
+    The orbits fill one quadrant along its snake, smallest groups first
+    next to the channel and the centre line, so each group is a short run
+    of row segments. Groups with an odd count share orbits in pairs, and
+    the last odd one sits on the ring side of its own run. Spare sites end
+    the outermost row, next to the ring they join.
     """
     groups = {}
     for unit in units:
@@ -390,34 +408,39 @@ def state_sites(units, plus, minus, half):
             odd.append(group)
         orbits += [(group, group)] * (count // 2)
     shared = [(odd[k], odd[k + 1]) for k in range(0, len(odd) - 1, 2)]
-    single = [(odd[-1], None)] if len(odd) % 2 else []
-    used = len(shared) + len(orbits) + len(single)
+    kinds = shared + orbits
+    used = len(kinds) + len(odd) % 2
     rows = -(-used // half)
     spare = rows * half - used
-    if single and spare > (rows - 1) * half:
-        sys.exit(f"{plus}, {minus}: no row end left for the odd group "
-                 f"{odd[-1]}, change COLUMNS")
 
-    # spare orbits fill the row ends inward, the odd orbit keeps the end of
-    # the inner row to itself, and the groups go outward from the centre
-    places = [(c, r) for c in range(half) for r in range(rows)
-              if not single or r < rows - 1][:spare]
-    places += [(0, rows - 1)] if single else []
-    places += sorted(((c, r) for c in range(half) for r in range(rows)
-                      if (c, r) not in places),
-                     key=lambda p: ((half - 0.5 - p[0]) ** 2 + (rows - 0.5 - p[1]) ** 2,
-                                    -p[1], -p[0]))
-    kinds = [(None, None)] * spare + single + shared + orbits
+    # spare orbits at the ring end of the outermost row
+    spares = [(column, 0) for column in range(spare)]
+    path = [place for place in snake(half, rows) if place not in spares]
+
+    # the odd orbit leaves two spare sites in the mirrored rows, so it needs
+    # the ring column, taken where its own group's run passes closest
+    if len(odd) % 2:
+        group = odd[-1]
+        run = [k for k, kind in enumerate(kinds) if kind[0] == group] or [0]
+        edge = [k for k, (column, row) in enumerate(path)
+                if column == 0 and not (spare and row == 0)]
+        if not edge:
+            sys.exit(f"{plus}, {minus}: no ring column left for the odd group "
+                     f"{group}, change COLUMNS")
+        middle = (run[0] + run[-1]) / 2
+        kinds.insert(min(edge, key=lambda k: (abs(k - middle), k)), (group, None))
 
     sites = {}
-    for (column, row), (first, second) in zip(places, kinds):
-        mirror_column, mirror_row = 2 * half - 1 - column, 2 * rows - 1 - row
+    rows_both = 2 * rows
+    for place, (first, second) in zip(spares + path, [(None, None)] * spare + kinds):
+        column, row = place
+        mirror_column, mirror_row = 2 * half - 1 - column, rows_both - 1 - row
         corners = [(column, row), (mirror_column, mirror_row),
                    (mirror_column, row), (column, mirror_row)]
         owners = [(plus, first), (plus, second), (minus, first), (minus, second)]
         for corner, (node, group) in zip(corners, owners):
             sites[corner] = groups[group][node].pop(0) if group else None
-    return sites, 2 * rows
+    return sites, rows_both
 
 
 def cap_array(units, columns=COLUMNS):
@@ -443,9 +466,45 @@ def cap_array(units, columns=COLUMNS):
     return Array(grid, states)
 
 
+def plate_pieces(grid, middle):
+    """Sites joined plate to plate, {site: piece}, and the Metal5 links.
+
+    Neighbouring sites on one bottom-plate net are joined along a row and
+    across a row gap, never across the channel. Spares and the ring count
+    as vss and are joined already.
+    """
+    def net(site):
+        found = grid[site]
+        return found.bottom if found else "vss"
+
+    parent = {site: site for site in grid}
+
+    def root(site):
+        while parent[site] != site:
+            parent[site] = parent[parent[site]]
+            site = parent[site]
+        return site
+
+    links = []
+    for (c, r) in grid:
+        for other in ((c + 1, r), (c, r + 1)):
+            if other not in grid or net(other) != net((c, r)):
+                continue
+            if other[0] == middle and c == middle - 1:
+                continue
+            parent[root(other)] = root((c, r))
+            if grid[(c, r)] or grid[other]:
+                links.append(((c, r), other))
+    for site in grid:
+        if grid[site] is None:
+            parent[root(site)] = root((0, 0))
+    return {site: root(site) for site in grid}, links
+
+
 def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
     grid, states = array
     columns, rows = max(c for c, _ in grid) + 1, len(states)
+    middle = columns // 2
     units = [unit for unit in grid.values() if unit]
     side = max(unit.side for unit in units)
     plate = side / 2 + CAP_RIM
@@ -458,48 +517,80 @@ def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
     plate_nets = sorted({unit.bottom for unit in units} - {"vss"},
                         key=lambda net: (net[2:], net[1]))
     channel = len(plate_nets) * BUS_PITCH
-    x = [snap(x_start + plate + c * pitch_x + (channel if c >= columns // 2 else 0))
+    x = [snap(x_start + plate + c * pitch_x + (channel if c >= middle else 0))
          for c in range(columns)]
-    middle = (x[columns // 2 - 1] + x[columns // 2]) / 2
-    bus_x = {net: snap(middle + (k - (len(plate_nets) - 1) / 2) * BUS_PITCH)
+    centre_x = (x[middle - 1] + x[middle]) / 2
+    bus_x = {net: snap(centre_x + (k - (len(plate_nets) - 1) / 2) * BUS_PITCH)
              for k, net in enumerate(plate_nets)}
 
-    # each net's run in a row, from its units to its bus, or outward to the
-    # ring for vss, packed onto as few Metal4 tracks as the runs allow
-    slots = []
-    for r in range(rows):
-        places = {}
-        for c in range(columns):
-            found = grid[(c, r)]
-            if found and found.bottom == "vss":
-                end = x[0] if c < columns // 2 else x[-1]
-                places.setdefault(("vss", end), []).extend([x[c], end])
-            elif found:
-                places.setdefault((found.bottom, bus_x[found.bottom]), []).extend(
-                    [x[c], bus_x[found.bottom]])
-        ends, row_slots = [], {}
-        for run, xs in sorted(places.items(), key=lambda item: min(item[1])):
-            low, high = min(xs) - 0.3, max(xs) + 0.3
-            free = [k for k, last in enumerate(ends) if last + PLATE_SPACE <= low]
-            k = free[0] if free else len(ends)
-            ends[k:k + 1] = [high]
-            row_slots[run] = (k, low, high)
-        slots.append((len(ends), row_slots))
+    # each state's rows tie into the gap on the side of its centre line
+    toward = {}
+    for state in set(states) - {None}:
+        own = [r for r in range(rows) if states[r] == state]
+        for k, r in enumerate(own):
+            toward[r] = r + 1 if k < len(own) // 2 else r
 
-    # rows from the bottom, each gap wide enough for the tracks on both
-    # sides and the same as its mirror, two straps where the states meet
-    gaps = [max(pitch_x, (slots[r - 1][0] + slots[r][0]) / 2 * PLATE_PITCH + 1.0)
-            for r in range(rows)]
-    gaps = [max(gaps[r], gaps[rows - r]) if r else 0.0 for r in range(rows)]
+    # one connection a piece: a stub across the channel from a site beside
+    # it, else a Metal4 track in a row gap from the site nearest the channel,
+    # or for vss nearest the ring, which it joins
+    pieces, links = plate_pieces(grid, middle)
+    members = {}
+    for site, piece in pieces.items():
+        if grid[site]:
+            members.setdefault(piece, []).append(site)
+    ring = pieces[(0, 0)]
+    stubs, runs = [], {}
+    for piece, sites in members.items():
+        net = grid[sites[0]].bottom
+        if piece == ring:
+            continue
+        left = sites[0][0] < middle
+        if net == "vss":
+            c, r = min(sites, key=lambda s: (min(s[0], columns - 1 - s[0]),
+                                             abs(s[1] - (rows - 1) / 2)))
+            end = x[0] if left else x[-1]
+            runs.setdefault(toward[r], []).append((net, x[c], end, r))
+            continue
+        beside = [s for s in sites if s[0] in (middle - 1, middle)]
+        if beside:
+            c, r = min(beside, key=lambda s: abs(s[1] - (rows - 1) / 2))
+            stubs.append((net, c, r))
+            continue
+        c, r = min(sites, key=lambda s: (abs(s[0] - (middle - 0.5)),
+                                         abs(s[1] - (rows - 1) / 2)))
+        runs.setdefault(toward[r], []).append((net, x[c], bus_x[net], r))
+
+    # runs of a gap packed onto as few tracks as they allow. Where both
+    # rows tie into one gap, the lower row's tracks sit below the upper
+    # row's, because their stubs would cross.
+    slots = {}
+    for gap, found in runs.items():
+        placed, base = [], 0
+        for r in sorted({run[3] for run in found}):
+            ends = []
+            for net, start, end, _ in sorted((run for run in found if run[3] == r),
+                                             key=lambda run: min(run[1:3])):
+                low, high = min(start, end) - 0.3, max(start, end) + 0.3
+                free = [k for k, last in enumerate(ends) if last + PLATE_SPACE <= low]
+                k = free[0] if free else len(ends)
+                ends[k:k + 1] = [high]
+                placed.append((base + k, net, start, end, r, low, high))
+            base += len(ends)
+        slots[gap] = (base, placed)
+
+    # rows from the bottom, each gap wide enough for its tracks and the
+    # same as its mirror, two straps where the states meet
+    def width(gap):
+        count = slots.get(gap, (0, []))[0]
+        return max(pitch_x, 2 * plate + 2 * TRACK_CLEAR + PLATE_TRACK
+                   + max(count - 1, 0) * PLATE_PITCH)
+
+    gaps = [max(width(r), width(rows - r)) if r else 0.0 for r in range(rows)]
     y = [0.0]
     for r in range(1, rows):
         meet = states[r - 1] and states[r] and states[r - 1] != states[r]
         y.append(y[-1] + gaps[r] + (TM2_STRAP + TM2_SPACE if meet else 0.0))
     y = [snap(value - y[-1] / 2 + y_mid) for value in y]
-
-    def track_y(r, run):
-        count, row_slots = slots[r]
-        return snap(y[r] + (row_slots[run][0] - (count - 1) / 2) * PLATE_PITCH)
 
     # TopMetal2 straps between rows, + and - nodes of a state alternating
     below, above, straps = {}, {}, []
@@ -518,12 +609,12 @@ def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
                 above[first + k - 1] = straps[-1]
         row += 1
 
-    # units, each top plate to its strap and bottom plate to its track
+    # units, each top plate to its strap
     for (c, r), found in grid.items():
         unit(top, x[c], y[r], found.side if found else side)
         if found is None:
             if 0 < c < columns - 1 and 0 < r < rows - 1:
-                join_ring(top, x[c], x[0] if c < columns // 2 else x[-1], y[r],
+                join_ring(top, x[c], x[0] if c < middle else x[-1], y[r],
                           plate, inset)
             continue
 
@@ -539,14 +630,10 @@ def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
         box(top, TOPMETAL2, x[c] - TAB / 2, via - sign * (TV2_SIZE / 2 + 0.5),
             x[c] + TAB / 2, strap[1])
 
-        if found.bottom == "vss":
-            track = track_y(r, ("vss", x[0] if c < columns // 2 else x[-1]))
-        else:
-            track = track_y(r, (found.bottom, bus_x[found.bottom]))
-        if abs(track - y[r]) > plate - 0.2:
-            box(top, METAL5, x[c] - PLATE_STUB / 2, y[r], x[c] + PLATE_STUB / 2,
-                track + (0.2 if track > y[r] else -0.2))
-        square(top, VIA4, x[c], track, VIA)
+    # bottom plates of one net joined across the gaps between them
+    for (c, r), (c2, r2) in links:
+        box(top, METAL5, x[c] - LINK / 2, y[r] - LINK / 2, x[c2] + LINK / 2,
+            y[r2] + LINK / 2)
 
     # ring: its plates joined into bands, both tied to vss by TopVia1
     for cx in (x[0], x[-1]):
@@ -578,18 +665,36 @@ def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
         low, high = spans.get(net, [gap, gap])
         spans[net] = [min(low, gap), max(high, gap)]
 
-    # tracks, with a Via4 into the ring or a Via3 onto the bus, each bus
-    # labelled on its lowest track
+    # channel stubs under the plate's inner edge, the + side above the row's
+    # centre and the - side below it, so they never cross
     bus_span = {}
-    for r, (_, row_slots) in enumerate(slots):
-        for (net, end), (_, low, high) in row_slots.items():
-            track = track_y(r, (net, end))
+    for net, c, r in stubs:
+        sign = 1 if c < middle else -1
+        via_x = x[c] + sign * (grid[(c, r)].side / 2 + CAP_RIM - 0.4)
+        track = y[r] + sign * STUB_OFFSET
+        box(top, METAL4, via_x - sign * 0.3, track - PLATE_TRACK / 2,
+            bus_x[net] + sign * 0.3, track + PLATE_TRACK / 2)
+        square(top, VIA4, via_x, track, VIA)
+        square(top, VIA3, bus_x[net], track, VIA)
+        first, last = bus_span.get(net, [track, track])
+        bus_span[net] = [min(first, track), max(last, track)]
+
+    # gap tracks, each with a Metal5 stub up from its plate, and a Via3
+    # onto its bus or a Via4 into the ring
+    for gap, (count, placed) in slots.items():
+        centre = (y[gap - 1] + y[gap]) / 2
+        for k, net, start, end, r, low, high in placed:
+            track = snap(centre + (k - (count - 1) / 2) * PLATE_PITCH)
             box(top, METAL4, low, track - PLATE_TRACK / 2, high,
                 track + PLATE_TRACK / 2)
+            box(top, METAL5, start - PLATE_STUB / 2, y[r], start + PLATE_STUB / 2,
+                track + (0.2 if track > y[r] else -0.2))
+            square(top, VIA4, start, track, VIA)
             square(top, VIA4 if net == "vss" else VIA3, end, track, VIA)
             if net != "vss":
                 first, last = bus_span.get(net, [track, track])
                 bus_span[net] = [min(first, track), max(last, track)]
+
     for net, (low, high) in bus_span.items():
         box(top, METAL3, bus_x[net] - BUS / 2, low - 0.5, bus_x[net] + BUS / 2,
             high + 0.5)
