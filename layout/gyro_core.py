@@ -65,7 +65,7 @@ QUAD_TOP    = "ABBA"
 QUAD_BOTTOM = "BAAB"
 
 # Capacitor nodes of each state, + first. The first state's rows sit above
-# and below the second's.
+# the second's.
 STATES  = {"1": ("c1p", "c1n"), "2": ("c2p", "c2n")}
 COLUMNS = 28            # units a row inside the ring, even
 
@@ -365,15 +365,16 @@ def cap_units(schematic=None):
 
 
 def snake(half, rows):
-    """A quadrant's sites in filling order, from the centre row outward.
+    """A quadrant's sites in filling order, from the channel outward.
 
-    The centre row starts at the channel and each row runs back the other
-    way, so any run of the order is one piece joined plate to plate.
+    The column beside the channel starts at the centre line and each column
+    runs back the other way, so any run of the order is one piece joined
+    plate to plate.
     """
     order = []
-    for k, row in enumerate(range(rows - 1, -1, -1)):
-        columns = range(half - 1, -1, -1) if k % 2 == 0 else range(half)
-        order += [(column, row) for column in columns]
+    for k, column in enumerate(range(half - 1, -1, -1)):
+        sites = range(rows - 1, -1, -1) if k % 2 == 0 else range(rows)
+        order += [(column, row) for row in sites]
     return order
 
 
@@ -447,22 +448,22 @@ def cap_array(units, columns=COLUMNS):
     """Every unit's site, ring included, and the state of each row.
 
     The grid maps (column, row) to a Unit, or to None for a dummy on vss.
-    The ring's rows have no state.
+    The ring's rows have no state. The states are stacked, the last one at
+    the bottom, each centred on its own rows.
     """
     if columns % 2:
         sys.exit(f"COLUMNS = {columns}, must be even")
-    (outer, (outer_sites, outer_rows)), (inner, (inner_sites, inner_rows)) = [
-        (state, state_sites(units, *nodes, columns // 2))
-        for state, nodes in STATES.items()]
-
-    half = outer_rows // 2
-    states = [None] + [outer] * half + [inner] * inner_rows + [outer] * half + [None]
-    grid = {(column, row): None for column in range(columns + 2)
-            for row in range(len(states))}
-    for (column, row), unit in outer_sites.items():
-        grid[(column + 1, row + 1 + (inner_rows if row >= half else 0))] = unit
-    for (column, row), unit in inner_sites.items():
-        grid[(column + 1, row + 1 + half)] = unit
+    states = [None]
+    grid = {}
+    for state, nodes in reversed(STATES.items()):
+        sites, count = state_sites(units, *nodes, columns // 2)
+        for (column, row), unit in sites.items():
+            grid[(column + 1, row + len(states))] = unit
+        states += [state] * count
+    states.append(None)
+    for column in range(columns + 2):
+        for row in range(len(states)):
+            grid.setdefault((column, row), None)
     return Array(grid, states)
 
 
@@ -511,24 +512,24 @@ def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
     inset = side / 2 - TOP_INSET
     pitch_x = 2 * plate + CAP_GAP
 
-    # columns, the bottom-plate buses in a channel down the middle. The
-    # outer state's buses run the full height, so each has the inner
-    # state's shorter one beside it.
-    plate_nets = sorted({unit.bottom for unit in units} - {"vss"},
-                        key=lambda net: (net[2:], net[1]))
-    channel = len(plate_nets) * BUS_PITCH
+    # columns, the bottom-plate buses in a channel down the middle. Each
+    # state's buses stay within its own rows, so the states share places.
+    plate_nets = {unit.bottom for unit in units} - {"vss"}
+    places = sorted({net[2:] for net in plate_nets})
+    channel = len(places) * BUS_PITCH
     x = [snap(x_start + plate + c * pitch_x + (channel if c >= middle else 0))
          for c in range(columns)]
     centre_x = (x[middle - 1] + x[middle]) / 2
-    bus_x = {net: snap(centre_x + (k - (len(plate_nets) - 1) / 2) * BUS_PITCH)
-             for k, net in enumerate(plate_nets)}
+    bus_x = {net: snap(centre_x + (places.index(net[2:]) - (len(places) - 1) / 2)
+                       * BUS_PITCH) for net in plate_nets}
 
     # each state's rows tie into the gap on the side of its centre line
-    toward = {}
+    toward, centre_row = {}, {}
     for state in set(states) - {None}:
         own = [r for r in range(rows) if states[r] == state]
         for k, r in enumerate(own):
             toward[r] = r + 1 if k < len(own) // 2 else r
+            centre_row[r] = (own[0] + own[-1]) / 2
 
     # one connection a piece: a stub across the channel from a site beside
     # it, else a Metal4 track in a row gap from the site nearest the channel,
@@ -547,18 +548,22 @@ def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
         left = sites[0][0] < middle
         if net == "vss":
             c, r = min(sites, key=lambda s: (min(s[0], columns - 1 - s[0]),
-                                             abs(s[1] - (rows - 1) / 2)))
+                                             abs(s[1] - centre_row[s[1]])))
             end = x[0] if left else x[-1]
             runs.setdefault(toward[r], []).append((net, x[c], end, r))
             continue
         beside = [s for s in sites if s[0] in (middle - 1, middle)]
         if beside:
-            c, r = min(beside, key=lambda s: abs(s[1] - (rows - 1) / 2))
+            c, r = min(beside, key=lambda s: abs(s[1] - centre_row[s[1]]))
             stubs.append((net, c, r))
             continue
-        c, r = min(sites, key=lambda s: (abs(s[0] - (middle - 0.5)),
-                                         abs(s[1] - (rows - 1) / 2)))
-        runs.setdefault(toward[r], []).append((net, x[c], bus_x[net], r))
+        nearest = min(abs(s[0] - (middle - 0.5)) for s in sites)
+        choices = [(gap, s) for s in sites if abs(s[0] - (middle - 0.5)) == nearest
+                   for gap in (s[1], s[1] + 1) if states[gap - 1] == states[gap]]
+        gap, (c, r) = min(choices, key=lambda choice: (
+            len(runs.get(choice[0], [])), abs(choice[0] - 0.5 - centre_row[choice[1][1]]),
+            choice[1][1]))
+        runs.setdefault(gap, []).append((net, x[c], bus_x[net], r))
 
     # runs of a gap packed onto as few tracks as they allow. Where both
     # rows tie into one gap, the lower row's tracks sit below the upper
