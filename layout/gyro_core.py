@@ -597,22 +597,43 @@ def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
         y.append(y[-1] + gaps[r] + (TM2_STRAP + TM2_SPACE if meet else 0.0))
     y = [snap(value - y[-1] / 2 + y_mid) for value in y]
 
-    # TopMetal2 straps between rows, + and - nodes of a state alternating
-    below, above, straps = {}, {}, []
-    row = 1
-    while states[row]:
-        state, first = states[row], row
-        while states[row + 1] == state:
-            row += 1
-        for k in range(row - first + 2):
-            r = first + k
-            gap = y[r] - gaps[r] / 2 if r <= row else y[row] + gaps[r] / 2
-            straps.append([STATES[state][k % 2], gap, strap_x[STATES[state][k % 2]]])
-            if first + k <= row:
-                below[first + k] = straps[-1]
-            if k > 0:
-                above[first + k - 1] = straps[-1]
-        row += 1
+    # TopMetal2 straps. Each half row holds one node, so a state's lower
+    # half has the + node left and the - node right, and its upper half the
+    # reverse. Every other gap of a half carries a strap on each side, the
+    # left part run to the Metal4 straps and the right part to a spine
+    # beyond the ring. The spine of the lower half turns along the state's
+    # bottom gap and that of the upper half along its top gap, so each
+    # quadrant's straps carry one node and only the half rows' ends face
+    # the other node.
+    spine = x[-1] + plate + TM2_SPACE + TM2_STRAP / 2
+
+    def strap_y(gap, state):
+        return y[gap] - gaps[gap] / 2 if states[gap] == state else y[gap - 1] + gaps[gap] / 2
+
+    straps, beside, spines = [], {}, []
+    for state, (plus, minus) in STATES.items():
+        own = [r for r in range(rows) if states[r] == state]
+        lower, upper = own[:len(own) // 2], own[len(own) // 2:]
+        if len(lower) < 2:
+            sys.exit(f"state {state}: {len(own)} rows, at least 4 needed")
+        for half, left, right, turn in ((lower, plus, minus, own[0]),
+                                        (upper, minus, plus, own[-1] + 1)):
+            turn_y = strap_y(turn, state)
+            full = [right, turn_y, strap_x[right], spine]
+            straps.append(full)
+            ends = [turn_y]
+            for k, r in enumerate(half):
+                pair = min(2 * (k // 2), len(half) - 2)
+                gap = half[pair] + 1
+                if (gap, "left") not in beside:
+                    level = strap_y(gap, state)
+                    beside[(gap, "left")] = [left, level, strap_x[left], strap_x[left]]
+                    beside[(gap, "right")] = [right, level, spine, spine]
+                    straps += [beside[(gap, "left")], beside[(gap, "right")]]
+                    ends.append(level)
+                for edge in ("left", "right"):
+                    beside[(r, edge)] = beside[(gap, edge)]
+            spines.append((min(ends), max(ends)))
 
     # units, each top plate to its strap
     for (c, r), found in grid.items():
@@ -623,11 +644,10 @@ def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
                           plate, inset)
             continue
 
-        strap = [s for s in (below[r], above[r]) if s[0] == found.top]
-        if not strap:
+        strap = beside[(r, "left" if c < middle else "right")]
+        if strap[0] != found.top:
             sys.exit(f"{found.name}: no {found.top} strap beside row {r}")
-        strap = strap[0]
-        strap[2] = max(strap[2], x[c])
+        strap[2], strap[3] = min(strap[2], x[c]), max(strap[3], x[c])
         offset = min(TV2_OFFSET, found.side / 2 - TOP_INSET - TV2_SIZE / 2 - 0.5)
         sign = 1 if strap[1] > y[r] else -1
         via = y[r] + sign * offset
@@ -662,13 +682,17 @@ def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
     low, high = spans["vss"]
     spans["vss"] = [min(low, y[0] - VSS_BAR / 2), max(high, y[-1] + VSS_BAR / 2)]
 
-    # node straps from their last unit to their Metal4 straps
-    for net, gap, reach in straps:
-        box(top, TOPMETAL2, strap_x[net] - TM2_STRAP / 2, gap - TM2_STRAP / 2,
-            reach + TAB / 2, gap + TM2_STRAP / 2)
-        drop(top, strap_x[net], gap)
-        low, high = spans.get(net, [gap, gap])
-        spans[net] = [min(low, gap), max(high, gap)]
+    # node straps over their units, down to the Metal4 straps on the left
+    for net, level, low, high in straps:
+        box(top, TOPMETAL2, low - TAB / 2, level - TM2_STRAP / 2, high + TAB / 2,
+            level + TM2_STRAP / 2)
+        if low == strap_x[net]:
+            drop(top, strap_x[net], level)
+            first, last = spans.get(net, [level, level])
+            spans[net] = [min(first, level), max(last, level)]
+    for low, high in spines:
+        box(top, TOPMETAL2, spine - TM2_STRAP / 2, low - TM2_STRAP / 2,
+            spine + TM2_STRAP / 2, high + TM2_STRAP / 2)
 
     # channel stubs under the plate's inner edge, the + side above the row's
     # centre and the - side below it, so they never cross
