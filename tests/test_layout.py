@@ -80,19 +80,46 @@ def groups(grid):
     return places
 
 
+def pieces(sites, middle):
+    """Pieces of sites joined along rows and columns, never across the channel."""
+    left, count = set(sites), 0
+    while left:
+        count += 1
+        stack = [left.pop()]
+        while stack:
+            c, r = stack.pop()
+            for other in ((c - 1, r), (c + 1, r), (c, r - 1), (c, r + 1)):
+                if other in left and (min(c, other[0]) != middle - 1 or c == other[0]):
+                    left.discard(other)
+                    stack.append(other)
+    return count
+
+
 def check_array(units, columns=gyro_core.COLUMNS):
     grid, states = gyro_core.cap_array(units, columns)
     width = max(c for c, _ in grid) + 1
     height = len(states)
-    centre = ((width - 1) / 2, (height - 1) / 2)
+    middle = width // 2
 
     # every unit once
     placed = sorted(unit.name for unit in grid.values() if unit)
     assert placed == sorted(unit.name for unit in units)
 
-    # - node the mirror of the + node, both centred where the count is even
+    # each state on its own rows, every half row of one node
+    for state, (plus, minus) in gyro_core.STATES.items():
+        own = [r for r in range(height) if states[r] == state]
+        assert own == list(range(own[0], own[-1] + 1))
+        for r in own:
+            for half in (range(middle), range(middle, width)):
+                tops = {grid[(c, r)].top for c in half if grid[(c, r)]}
+                assert len(tops) <= 1, (r, tops)
+
+    # - node the mirror of the + node, both centred on their state where
+    # the count is even, each group a piece in each of its two quadrants
     places = groups(grid)
-    for plus, minus in gyro_core.STATES.values():
+    for state, (plus, minus) in gyro_core.STATES.items():
+        own = [r for r in range(height) if states[r] == state]
+        centre = ((width - 1) / 2, (own[0] + own[-1]) / 2)
         for (top, group), sites in places.items():
             if top != plus:
                 continue
@@ -101,6 +128,8 @@ def check_array(units, columns=gyro_core.COLUMNS):
             assert centroid(sites)[1] == centroid(places[(minus, group)])[1]
             if len(sites) % 2 == 0:
                 assert centroid(sites) == centroid(places[(minus, group)]) == centre
+                if group != "vss":
+                    assert pieces(sites, middle) <= 2, (plus, group)
 
     # ring and spares on vss, each spare with only spares between it and the ring
     for (c, r), unit in grid.items():
@@ -110,6 +139,27 @@ def check_array(units, columns=gyro_core.COLUMNS):
             outward = range(1, c) if c < width // 2 else range(c + 1, width - 1)
             assert all(grid[(k, r)] is None for k in outward)
     return grid, states
+
+
+def test_snake_turns_at_every_column():
+    assert gyro_core.snake(3, 2) == [(2, 1), (2, 0), (1, 0), (1, 1), (0, 1), (0, 0)]
+
+
+def test_pieces_join_one_net_only():
+    unit = gyro_core.Unit
+    plate = {"a": unit("xa", "c1p", "p1p_a1", 4.58, "a1"),
+             "b": unit("xb", "c1p", "p1p_b0", 4.58, "b0"),
+             "v": unit("xv", "c1p", "vss", 4.58, "vss")}
+    interior = {1: " aaab ", 2: " vaa  "}
+    grid = {(c, r): plate.get(interior.get(r, "      ")[c])
+            for c in range(6) for r in range(4)}
+    found, links = gyro_core.plate_pieces(grid, middle=3)
+    assert found[(1, 1)] == found[(2, 1)] == found[(2, 2)]
+    assert found[(3, 1)] == found[(3, 2)] != found[(2, 1)]
+    assert found[(4, 1)] not in (found[(3, 1)], found[(0, 0)])
+    assert found[(1, 2)] == found[(4, 2)] == found[(0, 0)]
+    assert sorted(links) == [((0, 2), (1, 2)), ((1, 1), (2, 1)), ((1, 2), (1, 3)),
+                             ((2, 1), (2, 2)), ((3, 1), (3, 2))]
 
 
 def test_every_unit_of_the_schematic_is_placed_once():
@@ -128,6 +178,7 @@ def test_units_read_with_their_nets(tmp_path):
 
 @pytest.mark.parametrize("counts", [
     {"vss": 18, "a0": 1, "a1": 2, "a5": 32, "bf": 54, "b0": 1, "b5": 32},
+    {"vss": 12, "a0": 1, "a1": 2, "a5": 32, "bf": 55, "b0": 1, "b5": 32},
     {"vss": 17, "a0": 1, "a1": 2, "bf": 46, "b0": 1},
     {"vss": 3, "a0": 1, "bf": 5},
 ])
