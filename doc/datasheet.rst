@@ -57,15 +57,22 @@ gyro_out     16-unit copies of x2+ and x2- into the load                 schemat
 ~~~~~~~~~~~~~~~
 
 gyro_core holds the 256 npn13G2 units and 776 cap_cmim units of both
-integrators on 210720 um2. It is drawn by layout/gyro_core.py, which reads
+integrators on AREA um2. It is drawn by layout/gyro_core.py, which reads
 the capacitor units and their nets from the schematic. The halves of each
 coefficient are interleaved in common-centroid quads. The capacitor units
 sit in one array inside a ring of dummies on vss, with the rows of C1
-above and below those of C2. The - node is the mirror image of the +
-node, and every group of even count is centred on the array. The switched
-bottom plates reach their ports on Metal3 buses in a channel down the
-middle of the array. The sign-off run of the drawn core (section 4.1)
-found zero DRC errors in the kit's KLayout deck and an LVS match in netgen.
+above those of C2, so each state is centred on its own rows. Within a
+state the - node is the mirror image of the + node, every group of even
+count is centred, and each half row holds units of one node only. The
+groups fill each quadrant column by column from the channel outward,
+smallest first, so the units of one group form a single piece whose
+Metal5 bottom plates are joined plate to plate. Each piece reaches its
+Metal3 bus in the channel down the middle of the array through one stub
+or one Metal4 track in a row gap between units. The
+TopMetal2 straps of each quadrant carry its own node only, so the + and -
+straps of a state face each other only at the ends of the half rows. The
+sign-off run of the drawn core (section 4.1) found zero DRC errors in the
+kit's KLayout deck and an LVS match in netgen.
 
 .. figure:: plots/gyro_core_layout.png
 

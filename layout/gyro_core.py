@@ -4,9 +4,10 @@
 
 # The + and - groups of every coefficient sit in common-centroid quads
 # (A B B A over B A A B), and every capacitor unit of the schematic in one
-# common-centroid array inside a ring of dummies. The centroid answers
-# process gradients only. The kit draws the mismatch of every instance
-# independently, so no placement changes a simulated mismatch sample.
+# array inside a ring of dummies, each state common-centroid on its own
+# rows. The centroid answers process gradients only. The kit draws the
+# mismatch of every instance independently, so no placement changes a
+# simulated mismatch sample.
 
 import os
 import re
@@ -523,7 +524,7 @@ def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
     bus_x = {net: snap(centre_x + (places.index(net[2:]) - (len(places) - 1) / 2)
                        * BUS_PITCH) for net in plate_nets}
 
-    # each state's rows tie into the gap on the side of its centre line
+    # centre line of each row's state, and the gap on its side
     toward, centre_row = {}, {}
     for state in set(states) - {None}:
         own = [r for r in range(rows) if states[r] == state]
