@@ -57,7 +57,7 @@ gyro_out     16-unit copies of x2+ and x2- into the load                 schemat
 ~~~~~~~~~~~~~~~
 
 gyro_core holds the 256 npn13G2 units and 776 cap_cmim units of both
-integrators on 155620 um2. It is drawn by layout/gyro_core.py, which reads
+integrators on 160430 um2. It is drawn by layout/gyro_core.py, which reads
 the capacitor units and their nets from the schematic. The halves of each
 coefficient are interleaved in common-centroid quads. The capacitor units
 sit in one array inside a ring of dummies on vss, with the rows of C1

@@ -98,6 +98,7 @@ CAP_RIM    = 0.6        # Metal5 beyond MIM
 TOP_INSET  = 0.345      # TopMetal1 inside MIM
 VMIM_SIZE, VMIM_PITCH, VMIM_MARGIN = 0.42, 1.26, 0.765
 TM2_STRAP, TM2_SPACE = 2.4, 2.0
+MEET_SPACE = 10.0       # between the two states' straps where they meet
 TV2_SIZE, TV2_OFFSET = 0.9, 0.8   # TopVia2 off the unit centre, toward its strap
 TAB       = 2.0         # TopMetal2 from a unit to its strap
 PLATE_TRACK, PLATE_PITCH = 0.22, 0.8    # Metal4 bottom-plate tracks
@@ -387,10 +388,10 @@ def state_sites(units, plus, minus, half):
     so the - node is the + node mirrored about the vertical centre line and
     each group of either node is centred. Each half row holds one node.
     The orbits fill one quadrant along its snake, smallest groups first
-    next to the channel and the centre line, so each group is a short run
-    of row segments. Groups with an odd count share orbits in pairs, and
-    the last odd one sits on the ring side of its own run. Spare sites end
-    the outermost row, next to the ring they join.
+    next to the channel and the centre line, so each group is one short
+    run of the snake. Groups with an odd count share orbits in pairs, and
+    the last odd one takes the ring column next to its own run. Spare
+    sites take the ring end of the outermost row.
     """
     groups = {}
     for unit in units:
@@ -585,17 +586,27 @@ def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
         slots[gap] = (base, placed)
 
     # rows from the bottom, each gap wide enough for its tracks and the
-    # same as its mirror, two straps where the states meet
+    # same as its mirror in each state beside it, two straps where the
+    # states meet
     def width(gap):
         count = slots.get(gap, (0, []))[0]
         return max(pitch_x, 2 * plate + 2 * TRACK_CLEAR + PLATE_TRACK
                    + max(count - 1, 0) * PLATE_PITCH)
 
-    gaps = [max(width(r), width(rows - r)) if r else 0.0 for r in range(rows)]
+    def mirrors(gap):
+        found = [gap]
+        for state in {states[gap - 1], states[gap]} - {None}:
+            own = [r for r in range(rows) if states[r] == state]
+            found.append(own[0] + own[-1] + 1 - gap)
+        return found
+
+    gaps = [width(r) if r else 0.0 for r in range(rows)]
+    for _ in range(2):
+        gaps = [max(gaps[m] for m in mirrors(r)) if r else 0.0 for r in range(rows)]
     y = [0.0]
     for r in range(1, rows):
         meet = states[r - 1] and states[r] and states[r - 1] != states[r]
-        y.append(y[-1] + gaps[r] + (TM2_STRAP + TM2_SPACE if meet else 0.0))
+        y.append(y[-1] + gaps[r] + (TM2_STRAP + MEET_SPACE if meet else 0.0))
     y = [snap(value - y[-1] / 2 + y_mid) for value in y]
 
     # TopMetal2 straps. Each half row holds one node, so a state's lower
