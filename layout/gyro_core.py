@@ -706,8 +706,8 @@ def draw_capacitors(top, x_start, y_mid, strap_x, spans, array):
         box(top, TOPMETAL2, spine - TM2_STRAP / 2, low - TM2_STRAP / 2,
             spine + TM2_STRAP / 2, high + TM2_STRAP / 2)
 
-    # channel stubs under the plate's inner edge, the + side above the row's
-    # centre and the - side below it, so they never cross
+    # channel stubs under the plate's inner edge, the left ones above the
+    # row's centre and the right ones below it, so they never cross
     bus_span = {}
     for net, c, r in stubs:
         sign = 1 if c < middle else -1
