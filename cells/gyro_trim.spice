@@ -24,7 +24,7 @@ xmp_sr1      sr_b      sr        vdd       vdd       sg13_hv_pmos w=4u l=0.45u n
 xmn_sr2      sr_d      sr_b      vss       vss       sg13_hv_nmos w=4u l=0.45u ng=1
 xmp_sr2      sr_d      sr_b      vdd       vdd       sg13_hv_pmos w=8u l=0.45u ng=2
 
-* slice B fixed gates, four 500 um switches, about 4.5 pF
+* slice B fixed gates, four 564 um switches, about 5 pF
 xmn_gbf      gbf       sr_d      vss       vss       sg13_hv_nmos w=16u l=0.45u ng=4
 xmp_gbf      gbf       sr_d      vdd       vdd       sg13_hv_pmos w=32u l=0.45u ng=8
 
@@ -152,70 +152,70 @@ xmp_gb5b     gb5       sr_d      gb5_m     vdd       sg13_hv_pmos w=64u l=0.45u 
 * Switches
 * ----------------------------------------------------------------------------
 
-* 10 um a unit holds each node's phase lead from its switches near 0.09
-* degree at 50 MHz at slow, 125 C and 3.0 V (about 215 ohm for 10 um
-* against 32 fF). Two 5 um fingers a unit share one drain, so every bit's
+* 12 um a unit holds each node's phase lead from its switches near 0.09
+* degree at 50 MHz at slow, 125 C and 3.0 V (about 180 ohm for 12 um
+* against 38 fF). Two 6 um fingers a unit share one drain, so every bit's
 * open switch leaves the same junction on each of its units and the bits
-* stay binary; a single finger on bit 0 had twice the drain of the others.
+* stay binary. A single finger on bit 0 had twice the drain of the others.
 
 * node c1p
-xms_1p_a0    p1p_a0    ga0       vss       vss       sg13_hv_nmos w=10u l=0.45u ng=2
-xms_1p_a1    p1p_a1    ga1       vss       vss       sg13_hv_nmos w=20u l=0.45u ng=4
-xms_1p_a2    p1p_a2    ga2       vss       vss       sg13_hv_nmos w=40u l=0.45u ng=8
-xms_1p_a3    p1p_a3    ga3       vss       vss       sg13_hv_nmos w=80u l=0.45u ng=16
-xms_1p_a4    p1p_a4    ga4       vss       vss       sg13_hv_nmos w=160u l=0.45u ng=32
-xms_1p_a5    p1p_a5    ga5       vss       vss       sg13_hv_nmos w=320u l=0.45u ng=64
-xms_1p_bf    p1p_bf    gbf       vss       vss       sg13_hv_nmos w=500u l=0.45u ng=100
-xms_1p_b0    p1p_b0    gb0       vss       vss       sg13_hv_nmos w=10u l=0.45u ng=2
-xms_1p_b1    p1p_b1    gb1       vss       vss       sg13_hv_nmos w=20u l=0.45u ng=4
-xms_1p_b2    p1p_b2    gb2       vss       vss       sg13_hv_nmos w=40u l=0.45u ng=8
-xms_1p_b3    p1p_b3    gb3       vss       vss       sg13_hv_nmos w=80u l=0.45u ng=16
-xms_1p_b4    p1p_b4    gb4       vss       vss       sg13_hv_nmos w=160u l=0.45u ng=32
-xms_1p_b5    p1p_b5    gb5       vss       vss       sg13_hv_nmos w=320u l=0.45u ng=64
+xms_1p_a0    p1p_a0    ga0       vss       vss       sg13_hv_nmos w=12u l=0.45u ng=2
+xms_1p_a1    p1p_a1    ga1       vss       vss       sg13_hv_nmos w=24u l=0.45u ng=4
+xms_1p_a2    p1p_a2    ga2       vss       vss       sg13_hv_nmos w=48u l=0.45u ng=8
+xms_1p_a3    p1p_a3    ga3       vss       vss       sg13_hv_nmos w=96u l=0.45u ng=16
+xms_1p_a4    p1p_a4    ga4       vss       vss       sg13_hv_nmos w=192u l=0.45u ng=32
+xms_1p_a5    p1p_a5    ga5       vss       vss       sg13_hv_nmos w=384u l=0.45u ng=64
+xms_1p_bf    p1p_bf    gbf       vss       vss       sg13_hv_nmos w=564u l=0.45u ng=94
+xms_1p_b0    p1p_b0    gb0       vss       vss       sg13_hv_nmos w=12u l=0.45u ng=2
+xms_1p_b1    p1p_b1    gb1       vss       vss       sg13_hv_nmos w=24u l=0.45u ng=4
+xms_1p_b2    p1p_b2    gb2       vss       vss       sg13_hv_nmos w=48u l=0.45u ng=8
+xms_1p_b3    p1p_b3    gb3       vss       vss       sg13_hv_nmos w=96u l=0.45u ng=16
+xms_1p_b4    p1p_b4    gb4       vss       vss       sg13_hv_nmos w=192u l=0.45u ng=32
+xms_1p_b5    p1p_b5    gb5       vss       vss       sg13_hv_nmos w=384u l=0.45u ng=64
 
 * node c1n
-xms_1n_a0    p1n_a0    ga0       vss       vss       sg13_hv_nmos w=10u l=0.45u ng=2
-xms_1n_a1    p1n_a1    ga1       vss       vss       sg13_hv_nmos w=20u l=0.45u ng=4
-xms_1n_a2    p1n_a2    ga2       vss       vss       sg13_hv_nmos w=40u l=0.45u ng=8
-xms_1n_a3    p1n_a3    ga3       vss       vss       sg13_hv_nmos w=80u l=0.45u ng=16
-xms_1n_a4    p1n_a4    ga4       vss       vss       sg13_hv_nmos w=160u l=0.45u ng=32
-xms_1n_a5    p1n_a5    ga5       vss       vss       sg13_hv_nmos w=320u l=0.45u ng=64
-xms_1n_bf    p1n_bf    gbf       vss       vss       sg13_hv_nmos w=500u l=0.45u ng=100
-xms_1n_b0    p1n_b0    gb0       vss       vss       sg13_hv_nmos w=10u l=0.45u ng=2
-xms_1n_b1    p1n_b1    gb1       vss       vss       sg13_hv_nmos w=20u l=0.45u ng=4
-xms_1n_b2    p1n_b2    gb2       vss       vss       sg13_hv_nmos w=40u l=0.45u ng=8
-xms_1n_b3    p1n_b3    gb3       vss       vss       sg13_hv_nmos w=80u l=0.45u ng=16
-xms_1n_b4    p1n_b4    gb4       vss       vss       sg13_hv_nmos w=160u l=0.45u ng=32
-xms_1n_b5    p1n_b5    gb5       vss       vss       sg13_hv_nmos w=320u l=0.45u ng=64
+xms_1n_a0    p1n_a0    ga0       vss       vss       sg13_hv_nmos w=12u l=0.45u ng=2
+xms_1n_a1    p1n_a1    ga1       vss       vss       sg13_hv_nmos w=24u l=0.45u ng=4
+xms_1n_a2    p1n_a2    ga2       vss       vss       sg13_hv_nmos w=48u l=0.45u ng=8
+xms_1n_a3    p1n_a3    ga3       vss       vss       sg13_hv_nmos w=96u l=0.45u ng=16
+xms_1n_a4    p1n_a4    ga4       vss       vss       sg13_hv_nmos w=192u l=0.45u ng=32
+xms_1n_a5    p1n_a5    ga5       vss       vss       sg13_hv_nmos w=384u l=0.45u ng=64
+xms_1n_bf    p1n_bf    gbf       vss       vss       sg13_hv_nmos w=564u l=0.45u ng=94
+xms_1n_b0    p1n_b0    gb0       vss       vss       sg13_hv_nmos w=12u l=0.45u ng=2
+xms_1n_b1    p1n_b1    gb1       vss       vss       sg13_hv_nmos w=24u l=0.45u ng=4
+xms_1n_b2    p1n_b2    gb2       vss       vss       sg13_hv_nmos w=48u l=0.45u ng=8
+xms_1n_b3    p1n_b3    gb3       vss       vss       sg13_hv_nmos w=96u l=0.45u ng=16
+xms_1n_b4    p1n_b4    gb4       vss       vss       sg13_hv_nmos w=192u l=0.45u ng=32
+xms_1n_b5    p1n_b5    gb5       vss       vss       sg13_hv_nmos w=384u l=0.45u ng=64
 
 * node c2p
-xms_2p_a0    p2p_a0    ga0       vss       vss       sg13_hv_nmos w=10u l=0.45u ng=2
-xms_2p_a1    p2p_a1    ga1       vss       vss       sg13_hv_nmos w=20u l=0.45u ng=4
-xms_2p_a2    p2p_a2    ga2       vss       vss       sg13_hv_nmos w=40u l=0.45u ng=8
-xms_2p_a3    p2p_a3    ga3       vss       vss       sg13_hv_nmos w=80u l=0.45u ng=16
-xms_2p_a4    p2p_a4    ga4       vss       vss       sg13_hv_nmos w=160u l=0.45u ng=32
-xms_2p_a5    p2p_a5    ga5       vss       vss       sg13_hv_nmos w=320u l=0.45u ng=64
-xms_2p_bf    p2p_bf    gbf       vss       vss       sg13_hv_nmos w=500u l=0.45u ng=100
-xms_2p_b0    p2p_b0    gb0       vss       vss       sg13_hv_nmos w=10u l=0.45u ng=2
-xms_2p_b1    p2p_b1    gb1       vss       vss       sg13_hv_nmos w=20u l=0.45u ng=4
-xms_2p_b2    p2p_b2    gb2       vss       vss       sg13_hv_nmos w=40u l=0.45u ng=8
-xms_2p_b3    p2p_b3    gb3       vss       vss       sg13_hv_nmos w=80u l=0.45u ng=16
-xms_2p_b4    p2p_b4    gb4       vss       vss       sg13_hv_nmos w=160u l=0.45u ng=32
-xms_2p_b5    p2p_b5    gb5       vss       vss       sg13_hv_nmos w=320u l=0.45u ng=64
+xms_2p_a0    p2p_a0    ga0       vss       vss       sg13_hv_nmos w=12u l=0.45u ng=2
+xms_2p_a1    p2p_a1    ga1       vss       vss       sg13_hv_nmos w=24u l=0.45u ng=4
+xms_2p_a2    p2p_a2    ga2       vss       vss       sg13_hv_nmos w=48u l=0.45u ng=8
+xms_2p_a3    p2p_a3    ga3       vss       vss       sg13_hv_nmos w=96u l=0.45u ng=16
+xms_2p_a4    p2p_a4    ga4       vss       vss       sg13_hv_nmos w=192u l=0.45u ng=32
+xms_2p_a5    p2p_a5    ga5       vss       vss       sg13_hv_nmos w=384u l=0.45u ng=64
+xms_2p_bf    p2p_bf    gbf       vss       vss       sg13_hv_nmos w=564u l=0.45u ng=94
+xms_2p_b0    p2p_b0    gb0       vss       vss       sg13_hv_nmos w=12u l=0.45u ng=2
+xms_2p_b1    p2p_b1    gb1       vss       vss       sg13_hv_nmos w=24u l=0.45u ng=4
+xms_2p_b2    p2p_b2    gb2       vss       vss       sg13_hv_nmos w=48u l=0.45u ng=8
+xms_2p_b3    p2p_b3    gb3       vss       vss       sg13_hv_nmos w=96u l=0.45u ng=16
+xms_2p_b4    p2p_b4    gb4       vss       vss       sg13_hv_nmos w=192u l=0.45u ng=32
+xms_2p_b5    p2p_b5    gb5       vss       vss       sg13_hv_nmos w=384u l=0.45u ng=64
 
 * node c2n
-xms_2n_a0    p2n_a0    ga0       vss       vss       sg13_hv_nmos w=10u l=0.45u ng=2
-xms_2n_a1    p2n_a1    ga1       vss       vss       sg13_hv_nmos w=20u l=0.45u ng=4
-xms_2n_a2    p2n_a2    ga2       vss       vss       sg13_hv_nmos w=40u l=0.45u ng=8
-xms_2n_a3    p2n_a3    ga3       vss       vss       sg13_hv_nmos w=80u l=0.45u ng=16
-xms_2n_a4    p2n_a4    ga4       vss       vss       sg13_hv_nmos w=160u l=0.45u ng=32
-xms_2n_a5    p2n_a5    ga5       vss       vss       sg13_hv_nmos w=320u l=0.45u ng=64
-xms_2n_bf    p2n_bf    gbf       vss       vss       sg13_hv_nmos w=500u l=0.45u ng=100
-xms_2n_b0    p2n_b0    gb0       vss       vss       sg13_hv_nmos w=10u l=0.45u ng=2
-xms_2n_b1    p2n_b1    gb1       vss       vss       sg13_hv_nmos w=20u l=0.45u ng=4
-xms_2n_b2    p2n_b2    gb2       vss       vss       sg13_hv_nmos w=40u l=0.45u ng=8
-xms_2n_b3    p2n_b3    gb3       vss       vss       sg13_hv_nmos w=80u l=0.45u ng=16
-xms_2n_b4    p2n_b4    gb4       vss       vss       sg13_hv_nmos w=160u l=0.45u ng=32
-xms_2n_b5    p2n_b5    gb5       vss       vss       sg13_hv_nmos w=320u l=0.45u ng=64
+xms_2n_a0    p2n_a0    ga0       vss       vss       sg13_hv_nmos w=12u l=0.45u ng=2
+xms_2n_a1    p2n_a1    ga1       vss       vss       sg13_hv_nmos w=24u l=0.45u ng=4
+xms_2n_a2    p2n_a2    ga2       vss       vss       sg13_hv_nmos w=48u l=0.45u ng=8
+xms_2n_a3    p2n_a3    ga3       vss       vss       sg13_hv_nmos w=96u l=0.45u ng=16
+xms_2n_a4    p2n_a4    ga4       vss       vss       sg13_hv_nmos w=192u l=0.45u ng=32
+xms_2n_a5    p2n_a5    ga5       vss       vss       sg13_hv_nmos w=384u l=0.45u ng=64
+xms_2n_bf    p2n_bf    gbf       vss       vss       sg13_hv_nmos w=564u l=0.45u ng=94
+xms_2n_b0    p2n_b0    gb0       vss       vss       sg13_hv_nmos w=12u l=0.45u ng=2
+xms_2n_b1    p2n_b1    gb1       vss       vss       sg13_hv_nmos w=24u l=0.45u ng=4
+xms_2n_b2    p2n_b2    gb2       vss       vss       sg13_hv_nmos w=48u l=0.45u ng=8
+xms_2n_b3    p2n_b3    gb3       vss       vss       sg13_hv_nmos w=96u l=0.45u ng=16
+xms_2n_b4    p2n_b4    gb4       vss       vss       sg13_hv_nmos w=192u l=0.45u ng=32
+xms_2n_b5    p2n_b5    gb5       vss       vss       sg13_hv_nmos w=384u l=0.45u ng=64
 
 .ends

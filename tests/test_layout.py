@@ -164,7 +164,9 @@ def test_pieces_join_one_net_only():
 
 def test_every_unit_of_the_schematic_is_placed_once():
     units = gyro_core.cap_units()
-    assert len(units) == 776
+    lines = gyro_core.SCHEMATIC.read_text().splitlines()
+    assert len(units) == sum(1 for line in lines
+                             if line.startswith("xc_") and "cap_cmim" in line)
     check_array(units)
 
 
