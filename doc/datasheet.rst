@@ -24,6 +24,13 @@ loops. The integrator current I0 is PTAT, so the cutoff I0/(2 pi C VT) holds
 over temperature, while Iq and every class-A bias come from a
 temperature-flat current on the same rppd resistor.
 
+Each capacitor node is a bank of equal cap_cmim units in two slices with
+six binary trim bits each. A production trim at 27 C and 3.3 V brings the
+cutoff of every die to 50 MHz +- 3 %, and the short-range mode (sr high)
+opens slice B for a second cutoff at 100 MHz, which halves the rise time
+of the pulse response for strong, close returns. Section 9 describes the
+bank and its trim.
+
 1.1 Block diagram
 ~~~~~~~~~~~~~~~~~
 
@@ -36,7 +43,10 @@ temperature-flat current on the same rppd resistor.
     inp ─┐                  ▼
          ├─► gyro_vtoi ─► gyro_split ─► gyro_integ x2 + gyro_core ─► gyro_out ─► outp
     inn ─┘   (V to I)     (u+ u- = Iq^2,  (chains, followers, cross     (x2+ - x2-)  outn
-                           K nodes)        copies, cap_cmim)
+                           K nodes)        copies, cap_cmim bank)
+                                                    ▲
+    sr, trim0..trim5 ──────────────────────► gyro_trim (bank switches
+                                              and their decode)
 
 The macro is built from the leaf blocks below, each a hand-written SPICE
 subcircuit in cells/. The top level only connects them.
@@ -51,6 +61,7 @@ gyro_split   geometric-mean splitter, K-node chains of u+ and u-         schemat
 gyro_integ   chain pair, follower cascodes and capacitor switches, x2    schematic
 gyro_core    capacitors, copies, followers, cross copies, damping sinks  extracted from layout (capacitance only)
 gyro_out     16-unit copies of x2+ and x2- into the load                 schematic
+gyro_trim    hv NMOS bank switches and their static CMOS decode          schematic
 ===========  ==========================================================  ========================================
 
 1.2 Core layout
@@ -81,20 +92,32 @@ kit's KLayout deck and an LVS match in netgen.
 2. Pins
 -------
 
-The top level is ``.subckt gyrologfilter vdd vss en inp inn outp outn``,
-with the pins in the order of the table.
+The top level is ``.subckt gyrologfilter vdd vss en sr trim0 trim1 trim2
+trim3 trim4 trim5 inp inn outp outn``, with the pins in the order of the
+table.
 
-====  =========  ==================================================
-Pin   Direction  Function
-====  =========  ==================================================
-vdd   supply     3.0 to 3.6 V
-vss   supply     ground and substrate
-en    input      enable, CMOS level referred to vdd, high enables
-inp   input      positive input, common mode 1.5 V
-inn   input      negative input
-outp  output     positive output current, into the ADC driver input
-outn  output     negative output current
-====  =========  ==================================================
+======  =========  ==============================================================
+Pin     Direction  Function
+======  =========  ==============================================================
+vdd     supply     3.0 to 3.6 V
+vss     supply     ground and substrate
+en      input      enable, CMOS level referred to vdd, high enables
+sr      input      short-range mode, CMOS level referred to vdd, high for 100 MHz
+trim0   input      trim pin, least significant, CMOS level referred to vdd
+trim1   input      trim pin
+trim2   input      trim pin
+trim3   input      trim pin
+trim4   input      trim pin
+trim5   input      trim pin, most significant
+inp     input      positive input, common mode 1.5 V
+inn     input      negative input
+outp    output     positive output current, into the ADC driver input
+outn    output     negative output current
+======  =========  ==============================================================
+
+The decode inverts trim0, trim2, trim3 and trim4, so the code that the
+bank sees is the pin value XOR 29 (binary 011101). Pins tied to vss give
+code 29, the default on which every row of the specification is judged.
 
 3. Operating conditions
 -----------------------
@@ -114,6 +137,7 @@ Full scale         0.4 V peak differential, 160 uA peak differential (4 Iq)
 Load               200 ohm per side to 1.2 V with 0.5 pF per side
 Output             v(outp) - v(outn) = 200 ohm (x2+ - x2-)
 Enable             1 ns edge through 100 ohm
+sr, trim0 to 5     static CMOS levels through 100 ohm, tied to vss unless set
 =================  ========================================================
 
 The corners of the specification are given below. Slow is cold at the low
