@@ -1,0 +1,26 @@
+.. ---------------------------------------------------------------------------
+.. bank_operating_point.rst    plain operating point lost in short range
+.. ---------------------------------------------------------------------------
+
+No operating point in short range without hints
+===============================================
+
+With the bank in place, the noise deck at sr = 1 and tt failed gmin and
+source stepping and stopped in ngspice's transient operating point for
+minutes, and the tone deck at sr = 1 and vcm_in 1.65 V ended its
+operating point in NaN on every node (schematic, ``signoff sim
+signoff/gyrologfilter.toml noise --at sr=1`` and ``tone --at sr=1``). The
+same decks solved at sr = 0.
+
+Cause. An open bank switch leaves its bottom plate on nothing but the
+drain junction's leakage and the units' capacitance. In short range the
+seven plate nets of slice B at each node, 28 in all, sit on that, and
+Newton's method from the plain start wanders off on them.
+
+Fix. The ac, noise and tone decks share benches/powerup.inc and
+benches/powerup.ctl: a 300 ns ramp of supply and enable from 0 V, then a
+.nodeset on every net of the macro from its last point (benches/op_hints.inc,
+now 188 nets with the bank's), as the ac decks already did for mismatch
+samples at ss_cold. Both decks then solve at sr = 1: the noise deck gives
+a short-range dynamic range of 49.98 dB and the tone deck -49.17 dBc at tt
+(schematic core). No circuit change was made.
