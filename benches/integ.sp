@@ -30,7 +30,20 @@ xint1        vdd_int 0 pd pd_b k_1p k_1n e_1p e_1n vbp0 vcn vcn1
 xint2        vdd_int 0 pd pd_b k_2p k_2n e_2p e_2n vbp0 vcn vcn1
 +            c2p c2n f_u1 f_x1 f_x2 gyro_integ
 xcore        0 c1p c1n c2p c2n k_up k_un k_1p k_1n k_2p k_2n
-+            e_1p e_1n e_2p e_2n vbn0 f_u1 f_x1 f_x2 gyro_core
++            e_1p e_1n e_2p e_2n vbn0 f_u1 f_x1 f_x2
++            p1p_a0 p1p_a1 p1p_a2 p1p_a3 p1p_a4 p1p_a5 p1p_bf p1p_b0 p1p_b1 p1p_b2 p1p_b3 p1p_b4 p1p_b5
++            p1n_a0 p1n_a1 p1n_a2 p1n_a3 p1n_a4 p1n_a5 p1n_bf p1n_b0 p1n_b1 p1n_b2 p1n_b3 p1n_b4 p1n_b5
++            p2p_a0 p2p_a1 p2p_a2 p2p_a3 p2p_a4 p2p_a5 p2p_bf p2p_b0 p2p_b1 p2p_b2 p2p_b3 p2p_b4 p2p_b5
++            p2n_a0 p2n_a1 p2n_a2 p2n_a3 p2n_a4 p2n_a5 p2n_bf p2n_b0 p2n_b1 p2n_b2 p2n_b3 p2n_b4 p2n_b5
++            gyro_core
+
+* bank at the default code
+xtrim        vdd 0 0 0 0 0 0 0 0
++            p1p_a0 p1p_a1 p1p_a2 p1p_a3 p1p_a4 p1p_a5 p1p_bf p1p_b0 p1p_b1 p1p_b2 p1p_b3 p1p_b4 p1p_b5
++            p1n_a0 p1n_a1 p1n_a2 p1n_a3 p1n_a4 p1n_a5 p1n_bf p1n_b0 p1n_b1 p1n_b2 p1n_b3 p1n_b4 p1n_b5
++            p2p_a0 p2p_a1 p2p_a2 p2p_a3 p2p_a4 p2p_a5 p2p_bf p2p_b0 p2p_b1 p2p_b2 p2p_b3 p2p_b4 p2p_b5
++            p2n_a0 p2n_a1 p2n_a2 p2n_a3 p2n_a4 p2n_a5 p2n_bf p2n_b0 p2n_b1 p2n_b2 p2n_b3 p2n_b4 p2n_b5
++            gyro_trim
 
 * ----------------------------------------------------------------------------
 * Input pair

@@ -19,6 +19,9 @@ from measure import MeasureError
 
 ROOT   = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "gyrologfilter.va"
+PLATES = " ".join(f"p{node}_{group}" for node in ("1p", "1n", "2p", "2n")
+                  for group in ("a0", "a1", "a2", "a3", "a4", "a5", "bf",
+                                "b0", "b1", "b2", "b3", "b4", "b5"))
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -246,6 +249,7 @@ def core_deck(header, cells):
     wires = "\n".join(f"cw_{net} {net} 0 8f" for net in
                       ("kup", "kun", "k1p", "k1n", "k2p", "k2n",
                        "e1p", "e1n", "e2p", "e2n"))
+    wires += "\n" + "\n".join(f"cw_{net} {net} 0 2f" for net in PLATES.split())
     return "\n".join([
         "gyrologfilter model bench, integrators on the drawn core",
         f".include {header}",
@@ -269,7 +273,11 @@ def core_deck(header, cells):
         "xinteg2 vdd_integrators 0 pd pd_b k2p k2n e2p e2n vbp0 vcn vcn1",
         "+ c2p c2n f_u1 f_x1 f_x2 gyro_integ",
         "xcore 0 c1p c1n c2p c2n kup kun k1p k1n k2p k2n",
-        "+ e1p_core e1n_core e2p_core e2n_core vbn0 f_u1 f_x1_core f_x2 gyro_core",
+        "+ e1p_core e1n_core e2p_core e2n_core vbn0 f_u1 f_x1_core f_x2",
+        f"+ {PLATES} gyro_core",
+        "",
+        "* bank at the default code, trim pins and sr on vss",
+        f"xtrim vdd 0 0 0 0 0 0 0 0 {PLATES} gyro_trim",
         "xout vdd_out 0 pd c2p c2n outp outn vbpq gyro_out",
         wires,
         "",
@@ -438,7 +446,10 @@ def filter_tone_deck(header, cells, amplitude_v=FULL_SCALE_V):
 def model_wrapper(parameters):
     values = " ".join(f"{name}={value:.8g}" for name, value in parameters.items())
     return "\n".join([
-        ".subckt gyrologfilter vdd vss en inp inn outp outn",
+        ".subckt gyrologfilter vdd vss en sr trim0 trim1 trim2 trim3 trim4 trim5",
+        "+ inp inn outp outn",
+        "* The model holds the default code in long range; sr and trim are",
+        "* not read yet.",
         "ndut vdd vss en inp inn outp outn gyromodel",
         f".model gyromodel gyrologfilter {values}",
         ".ends"])
