@@ -7,7 +7,8 @@ CONFIG  = signoff/gyrologfilter.toml
 CORE    = signoff/gyro_core.toml
 JOBS   ?= 2
 
-.PHONY: test sim probes blocks crossings sensitivity samples samples-corners \
+.PHONY: test sim sim-ac sim-pulse sim-tone probes blocks crossings sensitivity \
+        samples samples-corners \
         selfheating tables layout layout-plot datasheet-plots noise-snr model \
         model-bench model-sweeps model-check
 
@@ -18,12 +19,20 @@ test:
 	signoff run $(CORE)
 	cat signoff/pending
 
-# whole filter at the typical corner, then the response plots
+# whole filter at the typical corner, the three benches side by side, then
+# the response plots
 sim:
-	signoff sim $(CONFIG) ac --corner tt --samples 0
-	signoff sim $(CONFIG) pulse --corner tt
-	signoff sim $(CONFIG) tone --corner tt
+	$(MAKE) -j 3 sim-ac sim-pulse sim-tone
 	$(PYTHON) doc/plots.py
+
+sim-ac:
+	signoff sim $(CONFIG) ac --corner tt --samples 0
+
+sim-pulse:
+	signoff sim $(CONFIG) pulse --corner tt
+
+sim-tone:
+	signoff sim $(CONFIG) tone --corner tt
 
 # VCE probe lists, after any change to the cells
 probes:
