@@ -7,9 +7,12 @@ CONFIG  = signoff/gyrologfilter.toml
 CORE    = signoff/gyro_core.toml
 JOBS   ?= 2
 
+# SIM_FLAGS=--schematic runs the trim targets on the schematic core
+SIM_FLAGS ?=
+
 .PHONY: test sim probes blocks crossings sensitivity samples samples-corners \
         selfheating tables layout layout-plot datasheet-plots noise-snr model \
-        model-bench model-sweeps model-check
+        model-bench model-sweeps model-check trim-samples trim-codes
 
 # unit tests, both sign-off configurations, then the open items
 test:
@@ -60,6 +63,21 @@ samples-corners: layout
 selfheating: layout
 	signoff sim benches/selfheating.toml ac powerup --corner tt -j 2 \
 	    --out build/selfheating
+
+# trim search on ten mismatch samples at every corner, both modes, beside
+# the nominal runs
+trim-samples:
+	signoff sim $(CONFIG) trim --samples 10 -j $(JOBS) $(SIM_FLAGS) \
+	    --out build/trim_samples
+
+# every trim code in both modes at the typical corner, one ngspice run
+TRIM_CODES_CSV = build/trim_codes/spec/trim_codes/tt/codes.csv
+trim-codes:
+	signoff sim $(DATASHEET) trim_codes --corner tt $(SIM_FLAGS) \
+	    --out build/trim_codes
+	$(PYTHON) benches/trim.py table $(TRIM_CODES_CSV) \
+	    "signoff sim $(DATASHEET) trim_codes --corner tt $(SIM_FLAGS)" \
+	    > doc/trim_codes.txt
 
 tables:
 	$(PYTHON) tables/sweep.py
