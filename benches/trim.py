@@ -62,6 +62,8 @@ STEP_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32)
 # DC gain within 0.001 dB.
 SWEEP        = "ac dec 40 2meg 400meg"
 RAMP         = "tran 0.2n 300n 0 0.5n uic"
+GAIN_TOLERANCE = 0.2
+SUPPLY_DROP  = 0.01         # of vdd, across the harness's 1 ohm
 STEP_TIMEOUT = 600          # s, one analysis with its reset
 RUN_TIMEOUT  = 3600         # s, a whole ngspice run
 
@@ -266,6 +268,7 @@ venable  en_drive 0        pwl(0 {{vdd * supply_from}} 10n {{vdd}})
 vdrive   drive    0        dc 0 ac 1
 
 {hints}
+.save v(vdd)
 .option method=gear reltol=1e-4
 """
 
@@ -340,8 +343,17 @@ def deck(header, cells):
 
 
 def record_cutoff(path):
-    """-3 dB point in MHz of a wrdata record of the real and imaginary parts."""
+    """-3 dB point in MHz of a wrdata record of the real and imaginary parts.
+
+    The gain at the first point must lie within GAIN_TOLERANCE of the
+    nominal, because an operating point in the zero-current state of the
+    reference still gives a response.
+    """
     freq, response = post.complex_response(measure.read_wrdata(path))
+    gain = abs(response[0])
+    if abs(gain / post.GAIN_NOMINAL - 1) > GAIN_TOLERANCE:
+        raise MeasureError(f"{Path(path).name}: gain {gain:.4g} against "
+                           f"{post.GAIN_NOMINAL:g} nominal")
     return measure.f3db(freq, response) / 1e6
 
 
@@ -408,10 +420,12 @@ class Session:
         """Power-up ramp at these conditions, its last point as the hints."""
         commands = ["alterparam supply_from = 0"]
         commands += self.conditions(vdd, celsius)
-        commands += ["echo trim-step ramp", "destroy all", RAMP]
+        commands += ["echo trim-step ramp", "destroy all", RAMP,
+                     "let supply_end = v(vdd)[length(v(vdd)) - 1]",
+                     "echo trim-supply $&supply_end"]
         commands += hint_commands()
         commands += ["alterparam supply_from = 1"]
-        self.expected.append(("ramp", celsius))
+        self.expected.append(("ramp", celsius, vdd))
         self.send(commands)
 
     def cutoff(self, mode, code, name):
@@ -425,7 +439,7 @@ class Session:
         commands += [f"echo trim-step {name}", "destroy all", SWEEP,
                      "let response = v(outp) - v(outn)",
                      f"wrdata {record.name} real(response) imag(response)"]
-        self.expected.append((name, self.celsius))
+        self.expected.append((name, self.celsius, None))
         self.send(commands)
         return record_cutoff(record)
 
@@ -454,23 +468,35 @@ ERRORS = re.compile(r"^\s*(error\b|.*\baborted\b|.*timestep too small"
 def check_log(text, expected):
     """Every step ran once, at its temperature, with no error in the log.
 
-    expected lists (name, celsius) in the order of the steps.
+    expected lists (name, celsius, vdd) in the order of the steps. A step
+    with a supply echoes the supply at its end, which must lie within
+    SUPPLY_DROP of it.
     """
     found = ERRORS.search(text)
     if found:
         raise MeasureError(f"ngspice reported: {found[0].strip()}")
     parts = re.split(r"^trim-step (\S+)\s*$", text, flags=re.MULTILINE)
     names = parts[1::2]
-    if names != [name for name, _ in expected]:
+    if names != [name for name, _, _ in expected]:
         raise MeasureError(f"steps in the log {names}, expected "
-                           f"{[name for name, _ in expected]}")
-    for (name, celsius), body in zip(expected, parts[2::2]):
+                           f"{[name for name, _, _ in expected]}")
+    for (name, celsius, vdd), body in zip(expected, parts[2::2]):
         temps = re.findall(r"Doing analysis at TEMP = (\S+)", body)
         if not temps:
             raise MeasureError(f"step {name} ran no analysis")
         if any(abs(float(value) - celsius) > 1e-6 for value in temps):
             raise MeasureError(f"step {name} ran at {temps[0]} C, not "
                                f"{celsius:g} C")
+        if vdd is None:
+            continue
+        supply = re.findall(r"^trim-supply (\S+)\s*$", body, re.MULTILINE)
+        try:
+            value = float(supply[-1])
+        except (IndexError, ValueError) as error:
+            raise MeasureError(f"step {name} echoed no supply") from error
+        if not 0 <= vdd - value <= SUPPLY_DROP * vdd:
+            raise MeasureError(f"step {name} ended at {value:g} V, not "
+                               f"{vdd:g} V")
 
 
 # ----------------------------------------------------------------------------
@@ -486,20 +512,37 @@ def corner_conditions():
 
 
 def trim(session, counts):
-    """The search in both modes at 27 C and 3.3 V, then both at the corner."""
+    """The search in both modes at 27 C and 3.3 V, then both at the corner.
+
+    The one ramp runs at the corner, where the operating point is hardest
+    to find (ss_cold), and the steps at 27 C start from its hints.
+    """
     vdd, celsius = corner_conditions()
+    same = abs(vdd - TRIM_VDD) < 1e-9 and abs(celsius - TRIM_TEMP) < 1e-9
     figures = {}
+    session.ramp(vdd, celsius)
+
+    # untrimmed at the corner
+    for mode in MODES:
+        figures[f"untrimmed{SUFFIX[mode]}_mhz"] = session.cutoff(
+            mode, DEFAULT_CODE, f"{mode}_{DEFAULT_CODE}_corner")
+
+    # search at 27 C and 3.3 V
+    session.conditions(TRIM_VDD, TRIM_TEMP)
     chosen = {}
     measured = {}
-    session.ramp(TRIM_VDD, TRIM_TEMP)
     for mode in MODES:
         node = capacitance(counts, mode, UNSWITCHED[mode])
         suffix = SUFFIX[mode]
-        found = search(node, lambda code: session.cutoff(
-            mode, code, f"{mode}_{code}_trim"), TARGET[mode])
+
+        def measure_at(code):
+            if same and code == DEFAULT_CODE:
+                return figures[f"untrimmed{suffix}_mhz"]
+            return session.cutoff(mode, code, f"{mode}_{code}_trim")
+
+        found = search(node, measure_at, TARGET[mode])
         chosen[mode] = found["code"]
-        measured[mode] = {DEFAULT_CODE: found["default_mhz"],
-                          found["predicted_code"]: found["predicted_mhz"]}
+        measured[mode] = {found["predicted_code"]: found["predicted_mhz"]}
         figures[f"default_27c{suffix}_mhz"] = found["default_mhz"]
         figures[f"predicted_code{suffix}"] = found["predicted_code"]
         figures[f"predicted{suffix}_mhz"] = found["predicted_mhz"]
@@ -507,19 +550,15 @@ def trim(session, counts):
         figures[f"pins{suffix}"] = pin_code(found["code"])
         figures[f"weight{suffix}"] = weight(counts, mode, UNSWITCHED[mode])
 
-    # At the trim conditions the runs already made are the corner's.
-    same = abs(vdd - TRIM_VDD) < 1e-9 and abs(celsius - TRIM_TEMP) < 1e-9
-    if not same:
-        session.ramp(vdd, celsius)
+    # chosen codes at the corner
+    session.conditions(vdd, celsius)
     for mode in MODES:
-        suffix = SUFFIX[mode]
-        for code, name in ((chosen[mode], "trimmed"),
-                           (DEFAULT_CODE, "untrimmed")):
-            if same and code in measured[mode]:
-                value = measured[mode][code]
-            else:
-                value = session.cutoff(mode, code, f"{mode}_{code}_corner")
-            figures[f"{name}{suffix}_mhz"] = value
+        code = chosen[mode]
+        if same and code in measured[mode]:
+            value = measured[mode][code]
+        else:
+            value = session.cutoff(mode, code, f"{mode}_{code}_corner")
+        figures[f"trimmed{SUFFIX[mode]}_mhz"] = value
     return figures
 
 

@@ -232,11 +232,11 @@ def test_parse_codes():
 # ngspice output
 # ----------------------------------------------------------------------------
 
-def write_record(path, fc_mhz):
+def write_record(path, fc_mhz, gain=0.08):
     freq = np.logspace(np.log10(2e6), np.log10(400e6), 93)
     s = 2j * np.pi * freq
     w = 2 * np.pi * fc_mhz * 1e6
-    h = 0.08 * w * w / (s * s + np.sqrt(2) * w * s + w * w)
+    h = gain * w * w / (s * s + np.sqrt(2) * w * s + w * w)
     np.savetxt(path, np.column_stack([freq, h.real, freq, h.imag]))
 
 
@@ -257,15 +257,24 @@ def test_record_cutoff_refuses_missing_or_garbled(tmp_path):
         trim.record_cutoff(tmp_path / "e.txt")
 
 
+@pytest.mark.parametrize("gain", [0.001, 0.04, 0.16])
+def test_record_cutoff_refuses_a_dead_state(tmp_path, gain):
+    write_record(tmp_path / "r.txt", 47.0, gain)
+    with pytest.raises(MeasureError):
+        trim.record_cutoff(tmp_path / "r.txt")
+
+
 LOG = """\
 trim-step ramp
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+trim-supply 3.29712
 trim-step long_29_trim
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 trim-step long_29_corner
 Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
 """
-STEPS = [("ramp", 27), ("long_29_trim", 27), ("long_29_corner", -40)]
+STEPS = [("ramp", 27, 3.3), ("long_29_trim", 27, None),
+         ("long_29_corner", -40, None)]
 
 
 def test_log_check_passes_a_clean_log():
@@ -276,6 +285,9 @@ def test_log_check_passes_a_clean_log():
     LOG + "tran simulation(s) aborted\n",
     LOG + "Error: no such vector response\n",
     LOG.replace("TEMP = -40", "TEMP = 27"),
+    LOG.replace("trim-supply 3.29712", "trim-supply 3.0"),
+    LOG.replace("trim-supply 3.29712", "trim-supply 3.31"),
+    LOG.replace("trim-supply 3.29712\n", ""),
     LOG.replace("trim-step long_29_corner\n", ""),
     LOG.split("trim-step long_29_corner")[0] + "trim-step long_29_corner\n",
     "",
@@ -341,3 +353,55 @@ def test_code_table_refuses_garbled(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         trim.read_codes(path)
+
+
+# ----------------------------------------------------------------------------
+# Search flow
+# ----------------------------------------------------------------------------
+
+class FakeSession:
+    """Cutoffs of a die that goes as 1/C, 2 % lower at the corner."""
+
+    def __init__(self):
+        self.steps = []
+        self.vdd, self.celsius = None, None
+
+    def ramp(self, vdd, celsius):
+        self.steps.append(("ramp", vdd, celsius))
+        self.conditions(vdd, celsius)
+
+    def conditions(self, vdd, celsius):
+        self.vdd, self.celsius = vdd, celsius
+
+    def cutoff(self, mode, code, name):
+        self.steps.append((name, self.vdd, self.celsius))
+        scale = 1.0 if self.celsius == 27 else 0.98
+        units = trim.closed_units(trim.bank_counts(bank_text()), mode, code)
+        return scale * {"long": 5000.0, "short": 5100.0}[mode] / (units + 20)
+
+
+@pytest.mark.parametrize("corner", [(3.0, -40.0), (3.3, 27.0)])
+def test_trim_flow(monkeypatch, corner):
+    vdd, celsius = corner
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    monkeypatch.setenv("SIGNOFF_TEMP", str(celsius))
+    monkeypatch.setattr(trim, "UNSWITCHED", {"long": 20.0, "short": 20.0})
+    session = FakeSession()
+    figures = trim.trim(session, trim.bank_counts(bank_text()))
+    # 1 + 3 fixed units, so 24 + 2 code units in long range: 5000/50
+    # needs code 38, and 5100/100 needs 51 - 21 = 30 in short range
+    assert figures["code"] == 38 and figures["code_short"] == 30
+    assert figures["pins"] == 38 ^ 29
+    at_corner = 1.0 if celsius == 27 else 0.98
+    assert figures["trimmed_mhz"] == pytest.approx(100 * at_corner / 2)
+    assert figures["untrimmed_mhz"] == pytest.approx(
+        at_corner * 5000 / (4 + 58 + 20))
+    assert session.steps[0] == ("ramp", vdd, celsius)
+    names = [step[0] for step in session.steps]
+    if celsius == 27:
+        # the corner's runs serve the search, and nothing runs twice
+        assert len(names) == len(set(names)) == 5
+    else:
+        assert ("long_29_trim", 3.3, 27.0) in session.steps
+        assert ("long_38_corner", 3.0, -40.0) in session.steps
+        assert len(names) == 9
