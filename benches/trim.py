@@ -1,9 +1,5 @@
 # ----------------------------------------------------------------------------
 # trim.py    capacitor bank search, steps and code sweep
-# ----------------------------------------------------------------------------
-# Every run is one ngspice process in pipe mode, so that the code chosen
-# from one analysis sets the next while the sample's mismatch stays the
-# same. The search itself stays in Python beside measure.py.
 
 import os
 import re
@@ -60,12 +56,11 @@ STEP_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32)
 
 # The sweep starts far enough below every cutoff that its first point is the
 # DC gain within 0.001 dB.
-SWEEP        = "ac dec 40 2meg 400meg"
-RAMP         = "tran 0.2n 300n 0 0.5n uic"
-GAIN_TOLERANCE = 0.2
-SUPPLY_DROP  = 0.01         # of vdd, across the harness's 1 ohm
-STEP_TIMEOUT = 600          # s, one analysis with its reset
-RUN_TIMEOUT  = 3600         # s, a whole ngspice run
+SWEEP          = "ac dec 40 2meg 400meg"
+RAMP           = "tran 0.2n 300n 0 0.5n uic"
+GAIN_TOLERANCE = 0.2          # of the nominal DC gain
+SUPPLY_DROP    = 0.01         # of vdd, across the harness's 1 ohm
+STEP_TIMEOUT   = 600          # s, one analysis with its reset
 
 
 def pin_code(code):
@@ -386,7 +381,6 @@ class Session:
 
     def send(self, commands, timeout=STEP_TIMEOUT):
         self.count += 1
-        began = time.monotonic()
         marker = self.folder / f"step{self.count}.done"
         marker.unlink(missing_ok=True)
         text = "\n".join(list(commands) + [f"shell touch {marker.name}", ""])
@@ -404,7 +398,7 @@ class Session:
                 raise MeasureError(f"step {self.count} ran over {timeout} s")
             time.sleep(0.05)
         marker.unlink()
-        self.times.append(time.monotonic() - began)
+        self.times.append(time.monotonic() - start)
 
     def conditions(self, vdd, celsius):
         """Supply and temperature of the next analyses.
@@ -417,7 +411,13 @@ class Session:
                 f"option temp = {celsius:g}"]
 
     def ramp(self, vdd, celsius):
-        """Power-up ramp at these conditions, its last point as the hints."""
+        """Power-up ramp at these conditions, then an operating point from
+        its last point, which gives the hints of every later step.
+
+        At ff_hot the operating point from the ramp's last point needed
+        gmin stepping at every code, 20 to 70 s each, so the hints are
+        taken once more from the operating point itself.
+        """
         commands = ["alterparam supply_from = 0"]
         commands += self.conditions(vdd, celsius)
         commands += ["echo trim-step ramp", "destroy all", RAMP,
@@ -425,6 +425,9 @@ class Session:
                      "echo trim-supply $&supply_end"]
         commands += hint_commands()
         commands += ["alterparam supply_from = 1"]
+        commands += self.conditions(vdd, celsius)
+        commands += ["destroy all", "op"]
+        commands += hint_commands()
         self.expected.append(("ramp", celsius, vdd))
         self.send(commands)
 
