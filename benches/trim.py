@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import textwrap
 import time
 from pathlib import Path
 
@@ -657,14 +658,13 @@ def codes_table(found, command):
     """The code table of doc/, with each step to the next code up."""
     codes = sorted(found["long"])
     steps = {mode: steps_pct(found[mode], codes) for mode in MODES}
-    lines = ["Cutoff at every trim code",
-             "=========================",
-             "",
-             f"Written by benches/trim.py table from one run of `{command}`",
-             "(one ngspice run, both modes). A step is the fall of the cutoff",
-             "to the next code up, in % of the cutoff at the code.",
-             "",
-             "Code  Pins  Long MHz   Step %   Short MHz  Step %"]
+    intro = (f"The cutoffs below come from one run of `{command}`, both "
+             f"modes in one ngspice run, tabulated by benches/trim.py table. "
+             f"A step is the fall of the cutoff to the next code up, in % of "
+             f"the cutoff at the code.")
+    lines = ["Cutoff at every trim code", "=========================", ""]
+    lines += textwrap.wrap(intro, 72, break_on_hyphens=False)
+    lines += ["", "Code  Pins  Long MHz   Step %   Short MHz  Step %"]
     for code in codes:
         cells = [f"{code:<4}", f"{pin_code(code):<4}"]
         for mode in MODES:
