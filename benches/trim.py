@@ -353,8 +353,19 @@ def record_cutoff(path):
     return measure.f3db(freq, response) / 1e6
 
 
-def hint_commands():
-    return (ROOT / "benches" / "op_hints.ctl").read_text().splitlines()
+def hint_commands(point=False):
+    """The hint commands, from the last point of a transient or, with
+    point, from an operating point, whose vectors ngspice will not index.
+    """
+    lines = (ROOT / "benches" / "op_hints.ctl").read_text().splitlines()
+    if not point:
+        return lines
+    last = "let last = trace[length(trace) - 1]"
+    if sum(line.strip() == last for line in lines) != \
+            sum(line.startswith("alterparam hint_") for line in lines):
+        raise MeasureError("the hint commands changed their form")
+    return ["let last = trace" if line.strip() == last else line
+            for line in lines]
 
 
 class Session:
@@ -428,7 +439,7 @@ class Session:
         commands += ["alterparam supply_from = 1"]
         commands += self.conditions(vdd, celsius)
         commands += ["destroy all", "op"]
-        commands += hint_commands()
+        commands += hint_commands(point=True)
         self.expected.append(("ramp", celsius, vdd))
         self.send(commands)
 
