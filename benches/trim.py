@@ -1,5 +1,9 @@
 # ----------------------------------------------------------------------------
 # trim.py    capacitor bank search, steps and code sweep
+# ----------------------------------------------------------------------------
+# Every run is one ngspice process in pipe mode, so that the code chosen
+# from one analysis sets the next while the sample's mismatch stays the
+# same. The search itself stays in Python beside measure.py.
 
 import os
 import re
@@ -57,11 +61,12 @@ STEP_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32)
 
 # The sweep starts far enough below every cutoff that its first point is the
 # DC gain within 0.001 dB.
-SWEEP          = "ac dec 40 2meg 400meg"
-RAMP           = "tran 0.2n 300n 0 0.5n uic"
-GAIN_TOLERANCE = 0.2          # of the nominal DC gain
-SUPPLY_DROP    = 0.01         # of vdd, across the harness's 1 ohm
-STEP_TIMEOUT   = 600          # s, one analysis with its reset
+SWEEP        = "ac dec 40 2meg 400meg"
+RAMP         = "tran 0.2n 300n 0 0.5n uic"
+GAIN_TOLERANCE = 0.2
+SUPPLY_DROP  = 0.01         # of vdd, across the harness's 1 ohm
+STEP_TIMEOUT = 600          # s, one analysis with its reset
+RUN_TIMEOUT  = 3600         # s, a whole ngspice run
 
 
 def pin_code(code):
@@ -353,19 +358,8 @@ def record_cutoff(path):
     return measure.f3db(freq, response) / 1e6
 
 
-def hint_commands(point=False):
-    """The hint commands, from the last point of a transient or, with
-    point, from an operating point, whose vectors ngspice will not index.
-    """
-    lines = (ROOT / "benches" / "op_hints.ctl").read_text().splitlines()
-    if not point:
-        return lines
-    last = "let last = trace[length(trace) - 1]"
-    if sum(line.strip() == last for line in lines) != \
-            sum(line.startswith("alterparam hint_") for line in lines):
-        raise MeasureError("the hint commands changed their form")
-    return ["let last = trace" if line.strip() == last else line
-            for line in lines]
+def hint_commands():
+    return (ROOT / "benches" / "op_hints.ctl").read_text().splitlines()
 
 
 class Session:
@@ -393,6 +387,7 @@ class Session:
 
     def send(self, commands, timeout=STEP_TIMEOUT):
         self.count += 1
+        began = time.monotonic()
         marker = self.folder / f"step{self.count}.done"
         marker.unlink(missing_ok=True)
         text = "\n".join(list(commands) + [f"shell touch {marker.name}", ""])
@@ -410,7 +405,7 @@ class Session:
                 raise MeasureError(f"step {self.count} ran over {timeout} s")
             time.sleep(0.05)
         marker.unlink()
-        self.times.append(time.monotonic() - start)
+        self.times.append(time.monotonic() - began)
 
     def conditions(self, vdd, celsius):
         """Supply and temperature of the next analyses.
@@ -423,13 +418,7 @@ class Session:
                 f"option temp = {celsius:g}"]
 
     def ramp(self, vdd, celsius):
-        """Power-up ramp at these conditions, then an operating point from
-        its last point, which gives the hints of every later step.
-
-        At ff_hot the operating point from the ramp's last point needed
-        gmin stepping at every code, 20 to 70 s each, so the hints are
-        taken once more from the operating point itself.
-        """
+        """Power-up ramp at these conditions, its last point as the hints."""
         commands = ["alterparam supply_from = 0"]
         commands += self.conditions(vdd, celsius)
         commands += ["echo trim-step ramp", "destroy all", RAMP,
@@ -437,9 +426,6 @@ class Session:
                      "echo trim-supply $&supply_end"]
         commands += hint_commands()
         commands += ["alterparam supply_from = 1"]
-        commands += self.conditions(vdd, celsius)
-        commands += ["destroy all", "op"]
-        commands += hint_commands(point=True)
         self.expected.append(("ramp", celsius, vdd))
         self.send(commands)
 

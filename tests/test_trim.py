@@ -405,13 +405,3 @@ def test_trim_flow(monkeypatch, corner):
         assert ("long_29_trim", 3.3, 27.0) in session.steps
         assert ("long_38_corner", 3.0, -40.0) in session.steps
         assert len(names) == 9
-
-
-def test_hint_commands_from_an_operating_point():
-    ramp = trim.hint_commands()
-    point = trim.hint_commands(point=True)
-    assert len(point) == len(ramp)
-    assert "let last = trace[length(trace) - 1]" in ramp
-    assert not any("length(trace)" in line for line in point)
-    assert point.count("let last = trace") == sum(
-        line.startswith("alterparam hint_") for line in point)
