@@ -515,35 +515,26 @@ def corner_conditions():
 def trim(session, counts):
     """The search in both modes at 27 C and 3.3 V, then both at the corner.
 
-    The one ramp runs at the corner, where the operating point is hardest
-    to find (ss_cold), and the steps at 27 C start from its hints.
+    Each set of conditions gets its own ramp. Operating points at 27 C from
+    the hints of a ramp at 125 C needed gmin stepping at every code, and
+    one fast sample failed every stepping method there.
     """
     vdd, celsius = corner_conditions()
     same = abs(vdd - TRIM_VDD) < 1e-9 and abs(celsius - TRIM_TEMP) < 1e-9
     figures = {}
-    session.ramp(vdd, celsius)
-
-    # untrimmed at the corner
-    for mode in MODES:
-        figures[f"untrimmed{SUFFIX[mode]}_mhz"] = session.cutoff(
-            mode, DEFAULT_CODE, f"{mode}_{DEFAULT_CODE}_corner")
 
     # search at 27 C and 3.3 V
-    session.conditions(TRIM_VDD, TRIM_TEMP)
+    session.ramp(TRIM_VDD, TRIM_TEMP)
     chosen = {}
     measured = {}
     for mode in MODES:
         node = capacitance(counts, mode, UNSWITCHED[mode])
         suffix = SUFFIX[mode]
-
-        def measure_at(code):
-            if same and code == DEFAULT_CODE:
-                return figures[f"untrimmed{suffix}_mhz"]
-            return session.cutoff(mode, code, f"{mode}_{code}_trim")
-
-        found = search(node, measure_at, TARGET[mode])
+        found = search(node, lambda code: session.cutoff(
+            mode, code, f"{mode}_{code}_trim"), TARGET[mode])
         chosen[mode] = found["code"]
-        measured[mode] = {found["predicted_code"]: found["predicted_mhz"]}
+        measured[mode] = {DEFAULT_CODE: found["default_mhz"],
+                          found["predicted_code"]: found["predicted_mhz"]}
         figures[f"default_27c{suffix}_mhz"] = found["default_mhz"]
         figures[f"predicted_code{suffix}"] = found["predicted_code"]
         figures[f"predicted{suffix}_mhz"] = found["predicted_mhz"]
@@ -551,15 +542,18 @@ def trim(session, counts):
         figures[f"pins{suffix}"] = pin_code(found["code"])
         figures[f"weight{suffix}"] = weight(counts, mode, UNSWITCHED[mode])
 
-    # chosen codes at the corner
-    session.conditions(vdd, celsius)
+    # chosen and default codes at the corner
+    if not same:
+        session.ramp(vdd, celsius)
     for mode in MODES:
-        code = chosen[mode]
-        if same and code in measured[mode]:
-            value = measured[mode][code]
-        else:
-            value = session.cutoff(mode, code, f"{mode}_{code}_corner")
-        figures[f"trimmed{SUFFIX[mode]}_mhz"] = value
+        suffix = SUFFIX[mode]
+        for code, name in ((chosen[mode], "trimmed"),
+                           (DEFAULT_CODE, "untrimmed")):
+            if same and code in measured[mode]:
+                value = measured[mode][code]
+            else:
+                value = session.cutoff(mode, code, f"{mode}_{code}_corner")
+            figures[f"{name}{suffix}_mhz"] = value
     return figures
 
 

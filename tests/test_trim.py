@@ -396,12 +396,13 @@ def test_trim_flow(monkeypatch, corner):
     assert figures["trimmed_mhz"] == pytest.approx(100 * at_corner / 2)
     assert figures["untrimmed_mhz"] == pytest.approx(
         at_corner * 5000 / (4 + 58 + 20))
-    assert session.steps[0] == ("ramp", vdd, celsius)
+    assert session.steps[0] == ("ramp", 3.3, 27.0)
     names = [step[0] for step in session.steps]
     if celsius == 27:
-        # the corner's runs serve the search, and nothing runs twice
+        # the search's runs serve the corner, and nothing runs twice
         assert len(names) == len(set(names)) == 5
     else:
         assert ("long_29_trim", 3.3, 27.0) in session.steps
+        assert session.steps[5] == ("ramp", 3.0, -40.0)
         assert ("long_38_corner", 3.0, -40.0) in session.steps
-        assert len(names) == 9
+        assert len(names) == 10
