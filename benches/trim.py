@@ -343,6 +343,36 @@ def deck(header, cells):
                       header, cells, body, ".end", ""])
 
 
+def hint_defaults(text):
+    """The hint parameters with the values that the hints file gives them."""
+    found = re.findall(r"^\.param\s+(hint_\d+)\s*=\s*(\S+)\s*$", text,
+                       flags=re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise MeasureError("the hints file sets no hint parameter")
+    return dict(found)
+
+
+def ramp_commands(vdd, celsius, defaults):
+    """Commands of a power-up ramp from the deck's own starting state.
+
+    The code, the mode and every hint go back to the deck's values first.
+    A second ramp at 125 C that kept the hints of one at 27 C stopped at
+    its initial timepoint with 'timestep too small'.
+    """
+    commands = ["alterparam supply_from = 0", "alterparam sr = 0",
+                "alterparam trim = 0"]
+    commands += [f"alterparam {name} = {value}"
+                 for name, value in defaults.items()]
+    commands += [f"alterparam vdd = {vdd:g}", "reset",
+                 f"option temp = {celsius:g}"]
+    commands += ["echo trim-step ramp", "destroy all", RAMP,
+                 "let supply_end = v(vdd)[length(v(vdd)) - 1]",
+                 "echo trim-supply $&supply_end"]
+    commands += hint_commands()
+    commands += ["alterparam supply_from = 1"]
+    return commands
+
+
 def record_cutoff(path):
     """-3 dB point in MHz of a wrdata record of the real and imaginary parts.
 
@@ -375,8 +405,9 @@ class Session:
         self.count = 0
         self.expected = []
         self.times = []
-        self.hints, _ = bank_hints(
-            (ROOT / "benches" / "op_hints.inc").read_text())
+        hints_text = (ROOT / "benches" / "op_hints.inc").read_text()
+        self.hints, _ = bank_hints(hints_text)
+        self.defaults = hint_defaults(hints_text)
         path = self.folder / f"{name}.sp"
         path.write_text(text)
         self.log_path = self.folder / f"{name}.log"
@@ -387,7 +418,6 @@ class Session:
 
     def send(self, commands, timeout=STEP_TIMEOUT):
         self.count += 1
-        began = time.monotonic()
         marker = self.folder / f"step{self.count}.done"
         marker.unlink(missing_ok=True)
         text = "\n".join(list(commands) + [f"shell touch {marker.name}", ""])
@@ -405,7 +435,7 @@ class Session:
                 raise MeasureError(f"step {self.count} ran over {timeout} s")
             time.sleep(0.05)
         marker.unlink()
-        self.times.append(time.monotonic() - began)
+        self.times.append(time.monotonic() - start)
 
     def conditions(self, vdd, celsius):
         """Supply and temperature of the next analyses.
@@ -419,15 +449,9 @@ class Session:
 
     def ramp(self, vdd, celsius):
         """Power-up ramp at these conditions, its last point as the hints."""
-        commands = ["alterparam supply_from = 0"]
-        commands += self.conditions(vdd, celsius)
-        commands += ["echo trim-step ramp", "destroy all", RAMP,
-                     "let supply_end = v(vdd)[length(v(vdd)) - 1]",
-                     "echo trim-supply $&supply_end"]
-        commands += hint_commands()
-        commands += ["alterparam supply_from = 1"]
+        self.conditions(vdd, celsius)
         self.expected.append(("ramp", celsius, vdd))
-        self.send(commands)
+        self.send(ramp_commands(vdd, celsius, self.defaults))
 
     def cutoff(self, mode, code, name):
         """-3 dB point in MHz of one mode and code at the set conditions."""

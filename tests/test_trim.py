@@ -406,3 +406,24 @@ def test_trim_flow(monkeypatch, corner):
         assert session.steps[5] == ("ramp", 3.0, -40.0)
         assert ("long_38_corner", 3.0, -40.0) in session.steps
         assert len(names) == 10
+
+
+def test_ramp_starts_from_the_deck_state():
+    text = (ROOT / "benches" / "op_hints.inc").read_text()
+    defaults = trim.hint_defaults(text)
+    assert len(defaults) == text.count(".nodeset")
+    commands = trim.ramp_commands(3.6, 125.0, defaults)
+    reset = commands.index("reset")
+    before = commands[:reset]
+    assert "alterparam sr = 0" in before and "alterparam trim = 0" in before
+    assert "alterparam hint_0 = 0" in before
+    assert "alterparam vdd = 3.6" in before
+    assert commands[reset + 1] == "option temp = 125"
+    ramp = commands.index(trim.RAMP)
+    assert commands[-1] == "alterparam supply_from = 1"
+    assert any(line.startswith("alterparam hint_") for line in commands[ramp:])
+
+
+def test_hint_defaults_refuse_an_empty_file():
+    with pytest.raises(MeasureError):
+        trim.hint_defaults(".nodeset v(en)=0\n")
