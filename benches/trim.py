@@ -485,8 +485,11 @@ class Session:
         return resource.getrusage(resource.RUSAGE_CHILDREN)
 
 
+# A singular matrix or a failed gmin stepping is only a warning while a
+# later method completes. The transient operating point that ngspice falls
+# back on last can leave the reference in its zero-current state.
 ERRORS = re.compile(r"^\s*(error\b|.*\baborted\b|.*timestep too small"
-                    r"|.*singular matrix|.*no such vector)",
+                    r"|.*no such vector|.*transient op started)",
                     re.IGNORECASE | re.MULTILINE)
 
 

@@ -281,9 +281,16 @@ def test_log_check_passes_a_clean_log():
     trim.check_log(LOG, STEPS)
 
 
+def test_log_check_passes_gmin_stepping_that_completes():
+    trim.check_log(LOG + "Warning: Dynamic gmin stepping failed\n"
+                   "Warning: singular matrix:  check node x\n"
+                   "Note: True gmin stepping completed\n", STEPS)
+
+
 @pytest.mark.parametrize("text", [
     LOG + "tran simulation(s) aborted\n",
     LOG + "Error: no such vector response\n",
+    LOG + "Warning: source stepping failed\nNote: Transient op started\n",
     LOG.replace("TEMP = -40", "TEMP = 27"),
     LOG.replace("trim-supply 3.29712", "trim-supply 3.0"),
     LOG.replace("trim-supply 3.29712", "trim-supply 3.31"),
