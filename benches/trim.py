@@ -121,15 +121,15 @@ def bank_counts(text):
         if counts[node] != first:
             raise MeasureError(f"node {node} holds other counts than "
                                f"{NODES[0]}")
-    groups = ["fixed_a", "fixed_b"] + [f"{s}{k}" for s in "ab"
-                                       for k in range(BITS)]
+    # Slice A may have no fixed part, every other group must be there.
+    groups = ["fixed_b"] + [f"{s}{k}" for s in "ab" for k in range(BITS)]
     missing = [group for group in groups if not first.get(group)]
     if missing:
         raise MeasureError(f"no units in {', '.join(missing)}")
     bits = [first[f"a{k}"] for k in range(BITS)]
     if bits != [first[f"b{k}"] for k in range(BITS)]:
         raise MeasureError("slices A and B hold different trim bits")
-    return first["fixed_a"], first["fixed_b"], bits
+    return first.get("fixed_a", 0), first["fixed_b"], bits
 
 
 def closed_units(counts, mode, code):

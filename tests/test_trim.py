@@ -58,7 +58,15 @@ def test_counts_of_the_schematic():
     fixed_a, fixed_b, bits = trim.bank_counts(
         (ROOT / "cells" / "gyro_core.spice").read_text())
     assert bits == [1, 2, 4, 8, 16, 32]
-    assert fixed_a > 0 and fixed_b > fixed_a
+    assert fixed_a >= 0 and fixed_b > fixed_a
+
+
+def test_counts_without_slice_a_fixed_units():
+    text = "\n".join(line for line in bank_text().splitlines()
+                     if not line.startswith("xc_") or "_f " not in line)
+    fixed_a, fixed_b, bits = trim.bank_counts(text)
+    assert (fixed_a, fixed_b) == (0, 3)
+    assert bits == [1, 2, 4, 8, 16, 32]
 
 
 def bank_text(extra=""):
