@@ -39,13 +39,13 @@ SUFFIX  = {"long": "", "short": "_short"}
 # Node capacitance that no code switches, in units of the node's own unit,
 # so that the cutoff goes as 1 / (closed units + unswitched units). Fitted
 # to codes 0, 29 and 63 of each mode in one codes run at tt on the
-# schematic core (TRIM_CODES=0,29,63 signoff sim benches/datasheet.toml
-# trim_codes --corner tt --schematic): 82.61, 53.85 and 38.18 MHz in long
-# range, 163.06, 104.91 and 74.20 MHz in short range. Codes 0 and 63 alone
-# give 39.69 and 40.63 units in long range, 34.32 and 35.13 in short, and
-# the means give weights of 0.01204 (long) and 0.01224 (short) per code
-# step at the default code with 18 and 50 fixed units.
-UNSWITCHED = {"long": 40.16, "short": 34.73}
+# extracted core (TRIM_CODES=0,29,63 signoff sim benches/datasheet.toml
+# trim_codes --corner tt): 78.91, 48.94 and 34.09 MHz in long range,
+# 164.78, 98.22 and 67.48 MHz in short range. Codes 0 and 63 alone give
+# 47.72 and 51.01 units in long range, 42.80 and 45.63 in short, and the
+# means give weights of 0.01296 (long) and 0.01366 (short) per code step at
+# the default code with no fixed units in slice A and 47 in slice B.
+UNSWITCHED = {"long": 49.37, "short": 44.22}
 
 # Trimming is done at test at 27 C and 3.3 V.
 TRIM_TEMP = 27.0
