@@ -28,6 +28,7 @@ GROUPS = {
     "split":       ["xsplit"],
     "integrators": ["xinteg1", "xinteg2"],
     "out":         ["xout"],
+    "trim":        ["xtrim"],
 }
 
 # Cascode replica feeds whose headroom is printed, as (name, gate, drain)

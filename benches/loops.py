@@ -236,10 +236,15 @@ def deck(header, cells, top, loop, records):
         circuit = [fixture,
                    "vsupply vdd 0 {vdd}"]
         path = loop.instance
+        powerup = []
     else:
+        # The macro's operating point starts from the hints of a power-up
+        # ramp, as in the ac decks. With the bank in place the plain one of
+        # the split loop at tt ran for more than 30 minutes.
         circuit = [top, (ROOT / "benches" / "harness.inc").read_text(),
-                   "venable en_drive 0 {vdd}", "vdrive drive 0 dc 0"]
+                   f".include {ROOT}/benches/powerup.inc", "vdrive drive 0 dc 0"]
         path = f"xdut.{loop.instance}"
+        powerup = [f".include {ROOT}/benches/powerup.ctl"]
     node = f"{path}.{loop.net}_loop"
     source = f"v.{path}.vprobe"
     # Both injections share one run. Each ac solves its own operating point
@@ -265,6 +270,7 @@ def deck(header, cells, top, loop, records):
         ".option method=gear reltol=1e-4",
         ".control",
         "set num_threads=1",
+        *powerup,
         f"save v({node}) i({source})",
         *runs,
         ".endc",

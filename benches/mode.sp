@@ -8,6 +8,10 @@ gyrologfilter mode change while awake
 .include $ROOT/cells/gyrologfilter.spice
 .include $ROOT/benches/npn_nodes.inc
 
+* hints for the enabled operating point, from a power-up ramp
+.param supply_from=0
+.include $ROOT/benches/op_hints.inc
+
 * Pins 2 give code 31 and pins 61 code 32 (the decode inverts trim0 and
 * trim2 to trim4), so the last change closes the 32 units of bit 5 in both
 * slices and opens the 31 below.
@@ -25,6 +29,16 @@ vdrive   drive    0        dc 0.2
 
 .control
 set num_threads=1
+
+* Power-up ramp, en rising with venable_op off, then hints from its last
+* point. With the bank in place the plain enabled operating point lost the
+* reference's turn-on at tt.
+alter venable_op dc = 0
+tran 0.2n 300n 0 0.5n uic
+.include $ROOT/benches/op_hints.ctl
+alterparam supply_from = 1
+reset
+
 save v(outp) v(outn) v(en) v(sr) v(trim5)
 op
 wrdata final.txt v(outp) v(outn)

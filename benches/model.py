@@ -43,7 +43,7 @@ FOLLOWER_NODES = ("f_x1", "k_2n", "c1p")  # follower of the x2 chain onto C1+
 PROBE_UNITS    = 4             # P units per I0 or Iq
 HOLD_IQ        = 40e-6         # held follower node of the split bench
 WORKERS        = 2
-RUN_LIMIT_S    = 600           # one ngspice run
+RUN_LIMIT_S    = 1800          # one ngspice run
 
 # ----------------------------------------------------------------------------
 # Tone phasors
