@@ -561,3 +561,191 @@ the model (section 4.6, ``make noise-snr``).
 
    THD against amplitude at 5 MHz from the model with the tt parameters of
    the model bench (``make model-sweeps``).
+
+9. Capacitor bank: trim and short-range mode
+--------------------------------------------
+
+9.1 Structure
+~~~~~~~~~~~~~
+
+Each capacitor node (c1p, c1n, c2p, c2n) is a bank of equal cap_cmim units,
+38.0 fF on the C1 nodes and 34.6 fF on the C2 nodes, in two slices. Slice A
+holds six binary trim bits (1 to 32 units). Slice B holds the same six bits
+and 47 fixed units. Every unit's top plate is on the node and its bottom
+plate on an hv NMOS switch to vss in gyro_trim, 12 um of switch a unit, so
+the switch's gate sees the whole of vdd while the node carries the readout
+bases and the signal. One code drives all four nodes, so C1/C2 and Q do
+not move with it. Every unit, fixed or switched, sits in gyro_core's
+common-centroid array (section 1.2).
+
+The table gives which units are on in each mode.
+
+==============  ==============================  ==============================
+Group           Long range (sr low)             Short range (sr high)
+==============  ==============================  ==============================
+Slice A bits    on where the code's bit is set  on where the code's bit is set
+Slice B fixed   on                              open
+Slice B bits    on where the code's bit is set  open
+==============  ==============================  ==============================
+
+The code is the value on trim5 to trim0 XOR 29, so pins tied to vss give
+code 29, a little below the middle of the range, because the steps are
+largest in relative terms at low codes. Raising the code adds capacitance
+and lowers the cutoff. An open switch leaves its drain junction and the plate
+wiring in series with its units, which keeps part of their capacitance on
+the node.
+The node also carries about 1.05 pF that no code switches, about 0.5 pF of
+wiring and 0.55 pF of npn13G2 junctions, so slice A needs no fixed part
+(failure note on the bank's unswitched capacitance).
+
+The decode is static hv CMOS and draws leakage only. In sleep the nodes
+discharge to vss, so no switch has vdd across it.
+
+9.2 Trim at test
+~~~~~~~~~~~~~~~~
+
+Each mode is trimmed with its own code, at 27 C and 3.3 V, and the system
+applies the matching code together with sr. The code is then held over
+-40 to 125 C and 3.0 to 3.6 V. The procedure, as the trim bench runs it
+(benches/trim.py, one ngspice run of one die for both modes), is:
+
+1. Measure the -3 dB cutoff at the default code.
+2. Predict the code from that cutoff and the bank's weights, taking the
+   cutoff as inversely proportional to the closed units plus the node's
+   unswitched capacitance in units (49.4 units in long range, 44.2 in
+   short range, fitted to codes 0, 29 and 63 at tt).
+3. Measure the predicted code and correct it once from that measurement.
+   The correction is needed because the chain poles stay put while the
+   capacitors move, so a 1/C prediction alone lands up to about 2 % off.
+4. Measure the chosen code at the die's own supply and temperature.
+
+The trim rows of the sign-off run hold every trimmed cutoff within 50 MHz
++- 3 % in long range and 100 MHz +- 3 % in short range, at every corner on
+the nominal models and on three fixed-seed mismatch samples. The table
+gives the nominal search (``signoff run signoff/gyrologfilter.toml``, rows
+trimmed and trimmed_short, extracted core). The untrimmed column is the
+default code at the corner's own supply and temperature.
+
+=======  =========  =======  =====  =======  =========  =======  =====  =======
+Corner   Long,      Long,    Long   Long,    Short,     Short,   Short  Short,
+         untrimmed  at 27 C  code   trimmed  untrimmed  at 27 C  code   trimmed
+=======  =========  =======  =====  =======  =========  =======  =====  =======
+tt       48.94      48.94    27     50.24    98.22      98.22    28     99.49
+ss_cold  40.86      41.05    16     49.15    83.76      84.50    18     99.22
+ff_hot   59.01      59.34    44     49.47    115.65     115.69   41     99.59
+=======  =========  =======  =====  =======  =========  =======  =====  =======
+
+All cutoffs are in MHz. The at 27 C columns give the default code at 27 C
+and 3.3 V on the corner's process and passives, from which the search
+starts. The
+three mismatch samples of each corner, from the same run, give trimmed
+cutoffs of 49.45 to 50.14 MHz in long range and 98.10 to 100.35 MHz in
+short range.
+
+9.3 Cutoff against code
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The cutoff falls at every code step in both modes. In long range the code
+spans 0.62 to 1.44 of the default code's node capacitance. The table gives
+the cutoff at selected codes, at tt from every code (``make trim-codes``,
+doc/trim_codes.txt) and at ss_cold from 17 codes (``TRIM_CODES=...
+signoff sim benches/datasheet.toml trim_codes --corner ss_cold``), at the
+corner's own supply and temperature, extracted core.
+
+====  =========  ==========  =========  ==========
+Code  tt long    tt short    ss_cold    ss_cold
+                             long       short
+====  =========  ==========  =========  ==========
+0     78.91      164.78      66.75      144.47
+4     72.70      150.65      61.31      131.19
+8     67.21      138.02      56.57      119.76
+12    62.81      128.34      52.76      110.80
+16    58.61      119.30      49.15      102.55
+20    55.19      111.72      46.21      95.79
+24    52.17      105.08      43.62      89.89
+29    48.94      98.22       40.86      83.76
+32    46.93      93.88       39.15      79.94
+36    44.77      89.29       37.30      75.85
+40    42.64      84.97       35.52      72.04
+44    40.87      81.32       34.01      68.85
+48    39.13      77.75       32.53      65.74
+52    37.63      74.64       31.25      63.03
+56    36.20      71.77       30.07      60.52
+60    34.93      69.18       28.98      58.27
+63    34.09      67.48       28.28      56.79
+====  =========  ==========  =========  ==========
+
+The largest step of the tt run is 2.47 % of the cutoff in long range and
+2.95 % in short range, both at the carry from code 7 to 8, where bits 0 to
+2 weigh a little less than their share because their plate wiring is a
+larger part of their units. Long range meets the 2.5 % step of the trim
+budget, short range does not (open item trim_step_short). The ff_hot code
+curve was not run, because an analysis at ff_hot takes several minutes
+(open item ff_hot_operating_point). The trim rows run ff_hot on the nominal
+models and three samples.
+
+.. figure:: plots/bank_codes.png
+
+   Cutoff against code in both modes at tt and ss_cold, ``make trim-codes``
+   and the ss_cold code run, extracted core. The bands are 50 and 100 MHz
+   +- 3 %.
+
+9.4 Short range
+~~~~~~~~~~~~~~~
+
+Short range needs an ADC driver and ADC that follow 100 MHz. At the
+default code it lands a few % below 100 MHz, and the trim takes it there.
+The table gives the short-range figures of the sign-off run at the default
+code (``signoff run signoff/gyrologfilter.toml``, ac, tone at vcm_in 1.5 V
+and noise benches at sr = 1, extracted core).
+
+=======  ======  =====  =======  ============  ===========  ==============
+Corner   Cutoff  Q      Peaking  THD, 5 MHz    Largest VCE  Dynamic range
+         (MHz)          (dB)     FS (dBc)      (V)          (dB, estimate)
+=======  ======  =====  =======  ============  ===========  ==============
+tt       98.23   0.715  0.0016   -48.79        1.13         50.12
+ss_cold  83.78   0.711  0.0003   -47.15        1.12         50.69
+ff_hot   115.63  0.718  0.0010   -51.41        1.08         49.43
+=======  ======  =====  =======  ============  ===========  ==============
+
+The dynamic range integrates the output noise of .noise from 10 kHz to
+200 MHz in short range against the full-scale tone, about 3 dB below long
+range (53.14, 53.74 and 52.40 dB in the same run). No damping group is
+switched with the mode, and Q rises only from 0.709 to 0.715 at tt.
+
+.. figure:: plots/bank_short_range.png
+
+   Response at the default code in both modes at the three corners,
+   ``signoff run signoff/gyrologfilter.toml``, extracted core.
+
+9.5 Mode change
+~~~~~~~~~~~~~~~
+
+An open bottom plate follows its node and leaks toward vss only slowly, so
+closing slice B after a wake-up in short range, or taking the code's major
+carry (31 to 32), steps the node charge while the filter runs. The mode
+bench wakes the macro from sleep in short range, lets sr fall 600 ns
+later, then takes the major carry after another 600 ns, with a half-scale
+DC input. The table gives the settling to 1 % of full scale after each
+event and the largest VCE of any npn13G2 over the run (mode_change and
+mode_change_vce rows, ``signoff run signoff/gyrologfilter.toml``).
+
+=======  =========  ==========  ============  ===========
+Corner   Wake (ns)  sr falls    Major carry   Largest VCE
+                    (ns)        (ns)          (V)
+=======  =========  ==========  ============  ===========
+tt       88.5       20.6        21.4          1.34
+ss_cold  99.1       23.9        24.5          1.513
+ff_hot   84.3       17.9        19.0          1.26
+=======  =========  ==========  ============  ===========
+
+Settling meets 500 ns with a wide margin. At ss_cold the chain junctions
+of integrator 1 reach 1.513 V during the short-range wake, above the 1.5 V
+of the row (open item mode_change_vce).
+
+9.6 Sleep
+~~~~~~~~~
+
+The bank adds only its decode's leakage. The power-down current at ff_hot
+is 0.084 uA with the bank (sleep bench, ``signoff run
+signoff/gyrologfilter.toml``), under the bank's 1 uA aim.
