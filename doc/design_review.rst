@@ -202,3 +202,63 @@ M5    class-AB shot noise grows with the halves      minor                dynami
                                                                           SNR against amplitude from .noise at DC     section 4.6                     (ss_cold), 52.39 (ff_hot); SNR at
                                                                           inputs as a quasi-static estimate                                           full scale 50.82, 51.06 and 50.45 dB
 ====  =============================================  ===================  ==========================================  ==============================  =====================================
+
+7. Fifth review: the model landing and the capacitor bank
+---------------------------------------------------------
+
+The landed model, faults and datasheet were read again, and the capacitor
+bank's plan was reviewed by a reviewer who had only the specification and
+the plan. R5-2 to R5-5 belong to the next revision (model distortion and
+wake-up, inputs above full scale, THD under mismatch on the extracted core)
+and are listed here as open. Bank figures are from the extracted core with
+the other blocks as schematic.
+
+The following table lists these findings.
+
+====  =============================================  ===================  ==========================================  ==============================  =====================================
+ID    Failing case                                   Severity             Fix                                         Covered by                      Met
+====  =============================================  ===================  ==========================================  ==============================  =====================================
+R5-1  the README opens with commands, not with what  minor                the README opens with the IP, its block     README                          met
+      the macro is and how it stands                                      diagram and a table of the specification's
+                                                                          rows with their worst figures and runs,
+                                                                          then points to the datasheet
+R5-2  the model's THD is 10 to 23 dB below the       risks every          next revision: distortion terms of both     model bench, model_hd3          open, pending model_hd3
+      transistors' over the amplitude sweep at tt    distortion figure    orders from block runs of the V-to-I,
+                                                     from the model       splitter and integrators
+R5-3  the model wakes as a 20 ns first-order state   risks the model's    next revision: wake delay and settling      model bench                     open
+      taken from no run, four times early            use for sleep        from block runs
+                                                     planning
+R5-4  a tone at 1.5 times full scale drives the      risks reliability    next revision: a collector clamp or         overdrive row                   open, pending overdrive_vce
+      V-to-I pair to 2.52 V VCE                      of the input pair    current limit up to three times full scale
+R5-5  THD under mismatch is quoted from a run on     risks thd under      next revision: ten samples on the           make samples, datasheet         open, pending thd_mismatch
+      the schematic core                             mismatch             extracted core and a structural third
+                                                                          attempt
+R5-6  the sizing tables' measurements have no tests  minor                measurements moved into pure functions      tests/test_tables.py, 24 tests  met, table_tests closed
+                                                                          with known-answer, both-order and
+                                                                          garbled-input tests
+R5-7  CI took 272 CPU minutes, which 2 cores cannot  blocks landing on a  extracted rows judged once in gyro_core's   time of .ci/run on a clean      not met, see pending ci_time
+      finish in 120 minutes                          2-core machine       file, the tone's mismatch sample moved to   clone
+                                                                          make samples, one operating point per loop
+                                                                          injection and 10 points a decade in the
+                                                                          loops bench, the pulse record ended at 70
+                                                                          ns
+B1    two equal slices cannot give 100 MHz, because  blocks               slice B's fixed part sized from the         trimmed_short, ac at sr = 1,    met after trim, 99.22 to 99.59 MHz
+      unswitched and open-switch capacitance stay    trimmed_short        extracted core; the node's unswitched       failure notes on the bank       nominal and 98.10 to 100.35 MHz on
+      on the node in short range                                          capacitance proved larger than planned                                      three samples a corner; untrimmed
+                                                                          (HBT junctions), so slice A has no fixed                                    98.23 MHz at tt
+                                                                          part and each mode has its own code
+B2    four bits give 5.2 % steps and a one-shot 1/C  risks trimmed        six bits of 38 fF units, range 0.62 to      trimmed, trim_steps, make       met, 49.15 to 50.24 MHz nominal,
+      prediction lands 1.6 % off                                          1.44 of the default code's capacitance,     trim-codes                      49.45 to 50.14 MHz on three samples a
+                                                                          search predicts, corrects once at 27 C and                                  corner; largest long-range step 2.47
+                                                                          measures at the corner                                                      %; short range 2.95 % (pending
+                                                                                                                                                      trim_step_short)
+B3    a switched damping group for short range       risks the            no damping group                            peaking_short                   met, at most 0.0016 dB, Q 0.711 to
+      would give Q 0.61                              short-range Q                                                                                    0.718
+B4    ten samples at three corners in both modes     breaks the           three fixed-seed samples a corner in CI     make trim-samples, make         built; trim rows 12 runs in CI; make
+      need about 180 ac runs                         30-minute aim        with both modes in one run, ten samples     trim-codes                      trim-samples run at tt and ss_cold,
+                                                                          and every code as make targets                                              ff_hot not run (datasheet section
+                                                                                                                                                      9.2)
+B5    a mode-change bench that starts awake sees no  risks mode_change    the mode bench wakes in short range from    mode_change, mode_change_vce    settling met, 84 to 99 ns after each
+      charge step                                                         sleep, lets sr fall and takes the major                                     change; VCE 1.513 V at ss_cold
+                                                                          carry                                                                       (pending mode_change_vce)
+====  =============================================  ===================  ==========================================  ==============================  =====================================
