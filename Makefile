@@ -13,7 +13,8 @@ SIM_FLAGS ?=
 .PHONY: test sim sim-ac sim-pulse sim-tone probes blocks crossings sensitivity \
         samples samples-corners \
         selfheating tables layout layout-plot datasheet-plots noise-snr model \
-        model-bench model-sweeps model-check trim-samples trim-codes
+        model-bench model-sweeps model-check trim-samples trim-codes \
+        trim-codes-corners bank-plots
 
 # unit tests, both sign-off configurations, then the open items
 test:
@@ -78,6 +79,16 @@ selfheating: layout
 trim-samples:
 	signoff sim $(CONFIG) trim --samples 10 -j $(JOBS) $(SIM_FLAGS) \
 	    --out build/trim_samples
+
+# 17 codes in both modes at ss_cold, for the datasheet's curve
+TRIM_CORNER_CODES = 0,4,8,12,16,20,24,29,32,36,40,44,48,52,56,60,63
+trim-codes-corners:
+	TRIM_CODES=$(TRIM_CORNER_CODES) signoff sim $(DATASHEET) trim_codes \
+	    --corner ss_cold $(SIM_FLAGS) --out build/trim_codes_corners
+
+# the bank's curves, from the runs above and the sign-off run
+bank-plots:
+	$(PYTHON) doc/bank_plots.py
 
 # every trim code in both modes at the typical corner, one ngspice run
 TRIM_CODES_CSV = build/trim_codes/spec/trim_codes/tt/codes.csv

@@ -648,8 +648,7 @@ short range.
 The cutoff falls at every code step in both modes. In long range the code
 spans 0.62 to 1.44 of the default code's node capacitance. The table gives
 the cutoff at selected codes, at tt from every code (``make trim-codes``,
-doc/trim_codes.txt) and at ss_cold from 17 codes (``TRIM_CODES=...
-signoff sim benches/datasheet.toml trim_codes --corner ss_cold``), at the
+doc/trim_codes.txt) and at ss_cold from 17 codes (``make trim-codes-corners``), at the
 corner's own supply and temperature, extracted core.
 
 ====  =========  ==========  =========  ==========
@@ -687,7 +686,7 @@ models and three samples.
 .. figure:: plots/bank_codes.png
 
    Cutoff against code in both modes at tt and ss_cold, ``make trim-codes``
-   and the ss_cold code run, extracted core. The bands are 50 and 100 MHz
+   and ``make trim-codes-corners``, extracted core. The bands are 50 and 100 MHz
    +- 3 %.
 
 9.4 Short range
