@@ -648,8 +648,9 @@ short range.
 The cutoff falls at every code step in both modes. In long range the code
 spans 0.62 to 1.44 of the default code's node capacitance. The table gives
 the cutoff at selected codes, at tt from every code (``make trim-codes``,
-doc/trim_codes.txt) and at ss_cold from 17 codes (``make trim-codes-corners``), at the
-corner's own supply and temperature, extracted core.
+doc/trim_codes.txt) and at ss_cold from 17 codes (``make
+trim-codes-corners``), at the corner's own supply and temperature,
+extracted core.
 
 ====  =========  ==========  =========  ==========
 Code  tt long    tt short    ss_cold    ss_cold
@@ -685,9 +686,9 @@ models and three samples.
 
 .. figure:: plots/bank_codes.png
 
-   Cutoff against code in both modes at tt and ss_cold, ``make trim-codes``
-   and ``make trim-codes-corners``, extracted core. The bands are 50 and 100 MHz
-   +- 3 %.
+   Cutoff against code in both modes at tt and ss_cold, ``make
+   trim-codes`` and ``make trim-codes-corners``, extracted core. The bands
+   are 50 and 100 MHz +- 3 %.
 
 9.4 Short range
 ~~~~~~~~~~~~~~~
