@@ -428,8 +428,10 @@ ff_hot   10       10      52.65 to 62.41  6 above 60     the same run
 At tt the cutoff sigma is 3.35 MHz, 6.9 % of the mean of 48.9 MHz, and Q
 spans 0.646 to 0.758. At ss_cold and ff_hot Q spans 0.655 to 0.751, and
 every sample solved with the ac bench's operating point hints (section 6.1).
-doc/samples_corners.txt lists each sample. A production trim of the cutoff needs the capacitor
-bank of the later short-range mode.
+doc/samples_corners.txt lists each sample. These figures were taken before
+the capacitor bank was drawn, at the core's former capacitors. The
+production trim of section 9 brings every die to 50 MHz +- 3 %, so the
+spread above matters for the trim range rather than for the application.
 
 6. Application notes
 --------------------
@@ -459,6 +461,11 @@ on has been run at tt only.
 
 The testbenches run with ``.option method=gear reltol=1e-4`` and one
 thread. .noise needs the default sparse solver, because KLU breaks it.
+Every run also sets ``rshunt=1e12``. An open bank switch leaves its bottom
+plate on nothing but its drain junction, and without the shunt the plain
+operating point failed gmin and source stepping. Every deck that needs the
+enabled operating point takes the power-up hints above (benches/powerup.inc
+and benches/powerup.ctl).
 
 6.2 Source and load
 ~~~~~~~~~~~~~~~~~~~
@@ -476,23 +483,26 @@ than the 1 ohm of the testbenches, and drive en through 100 ohm with a
 The items below are open at this revision, each under its key in
 signoff/pending. No limit of the specification is eased by any of them.
 
-=================  ==========================================================================================
-Item               State
-=================  ==========================================================================================
-extracted_selft    Magic's netlist drops selft, which layout/selft.py restores in a copy
-crossings          the split bench found no operating point at ss, 3.6 V, -40 C
-delay_budget       V-to-I and splitter add about 600 ps at 50 MHz against 50 ps, removed as latency
-current_budget     gyro_split draws 1.01 mA against its 0.30 mA target, the macro 2.34 mA against 4 mA
-cutoff_sigma       30 samples at tt give 6.9 % cutoff sigma against the 5 % aim, row met
-excess_phase       integrator 1 adds 2.92 degrees at tt against 2, and 2.68 to 3.36 across corners
-thd_mismatch       5 of 10 mismatch samples of the full-scale tone below -35 dBc against an aim of 8
-beta_compensation  base-current compensation of the capacitor nodes is not built
-table_tests        tables/sweep.py has no tests of its gm, beta, fT and re figures
-chain_wake_vce     chain junctions Qd reach 1.474 V during wake at ss_cold against an aim of 1.40 V
-supply_term        I0 moves 0.29 % between 3.0 and 3.6 V at tt
-overdrive_vce      at 1.5 times full scale the V-to-I pair reaches 2.52 V VCE and THD -31.94 dBc
-model_hd3          the model's HD3 at 5 MHz is 3 to 29 dB below the transistors', and its knee bends late
-=================  ==========================================================================================
+======================  ==========================================================================================
+Item                    State
+======================  ==========================================================================================
+extracted_selft         Magic's netlist drops selft, which layout/selft.py restores in a copy
+crossings               the split bench found no operating point at ss, 3.6 V, -40 C
+delay_budget            V-to-I and splitter add about 600 ps at 50 MHz against 50 ps, removed as latency
+current_budget          gyro_split draws 1.01 mA against its 0.30 mA target, the macro 2.34 mA against 4 mA
+cutoff_sigma            30 samples at tt gave 6.9 % cutoff sigma against the 5 % aim before the bank, row met
+excess_phase            integrator 1 adds 2.92 degrees at tt against 2, and 2.68 to 3.36 across corners
+thd_mismatch            5 of 10 mismatch samples of the full-scale tone below -35 dBc against an aim of 8
+beta_compensation       base-current compensation of the capacitor nodes is not built
+chain_wake_vce          chain junctions Qd reach 1.474 V during wake at ss_cold against an aim of 1.40 V
+supply_term             I0 moves 0.29 % between 3.0 and 3.6 V at tt
+overdrive_vce           at 1.5 times full scale the V-to-I pair reaches 2.52 V VCE and THD -31.94 dBc
+model_hd3               the model's HD3 at 5 MHz is 3 to 29 dB below the transistors', and its knee bends late
+trim_step_short         the short-range step from code 7 to 8 is 2.95 % against the 2.5 % of the step budget
+mode_change_vce         Qd of integrator 1 reaches 1.513 V at ss_cold in the short-range wake of the mode bench
+ff_hot_operating_point  the macro's operating point at ff_hot needs true gmin stepping, several minutes a run
+ci_time                 the whole .ci/run takes more than its 200 CPU minutes
+======================  ==========================================================================================
 
 8. Model and long sweeps
 ------------------------
