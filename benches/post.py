@@ -297,18 +297,27 @@ def pulse(folder):
 
 
 def wake(folder):
+    supply, final = supply_and_final(folder)
+    time, (output, enable) = pairs(measure.read_wrdata(folder / "wake.txt"), 2)
+    first, second = wake_settling(time, output, enable, supply, final)
+    return with_vce(folder, {"settle_ns": max(first, second) * 1e9,
+                             "settle_first_ns": first * 1e9,
+                             "settle_second_ns": second * 1e9,
+                             "final_mv": final * 1e3})
+
+
+def supply_and_final(folder):
+    """The run's supply and the enabled output from its final.txt."""
     supply = os.environ.get("SIGNOFF_VDD")
     if supply is None:
         raise MeasureError("SIGNOFF_VDD is not set")
     _, (outp, outn) = pairs(measure.read_wrdata(folder / "final.txt"), 2)
     final = float(outp[0] - outn[0])
     check_final(final)
-    time, (output, enable) = pairs(measure.read_wrdata(folder / "wake.txt"), 2)
-    first, second = wake_settling(time, output, enable, float(supply), final)
-    figures = {"settle_ns": max(first, second) * 1e9,
-               "settle_first_ns": first * 1e9,
-               "settle_second_ns": second * 1e9,
-               "final_mv": final * 1e3}
+    return float(supply), final
+
+
+def with_vce(folder, figures):
     vce, device = vce_figures(folder)
     figures.update(vce)
     print(f"largest VCE in {device}", file=sys.stderr)
@@ -343,28 +352,19 @@ def one_edge(time, level, threshold, rising):
 
 
 def mode(folder):
-    supply = os.environ.get("SIGNOFF_VDD")
-    if supply is None:
-        raise MeasureError("SIGNOFF_VDD is not set")
-    threshold = 0.5 * float(supply)
-    _, (outp, outn) = pairs(measure.read_wrdata(folder / "final.txt"), 2)
-    final = float(outp[0] - outn[0])
-    check_final(final)
+    supply, final = supply_and_final(folder)
+    threshold = 0.5 * supply
     time, (output, enable, short, bit5) = pairs(
         measure.read_wrdata(folder / "mode.txt"), 4)
     events = [one_edge(time, enable, threshold, rising=True),
               one_edge(time, short, threshold, rising=False),
               one_edge(time, bit5, threshold, rising=True)]
     wake, mode_fall, carry = mode_settling(time, output, events, final)
-    figures = {"settle_ns": max(wake, mode_fall, carry) * 1e9,
-               "settle_wake_ns": wake * 1e9,
-               "settle_sr_ns": mode_fall * 1e9,
-               "settle_carry_ns": carry * 1e9,
-               "final_mv": final * 1e3}
-    vce, device = vce_figures(folder)
-    figures.update(vce)
-    print(f"largest VCE in {device}", file=sys.stderr)
-    return figures
+    return with_vce(folder, {"settle_ns": max(wake, mode_fall, carry) * 1e9,
+                             "settle_wake_ns": wake * 1e9,
+                             "settle_sr_ns": mode_fall * 1e9,
+                             "settle_carry_ns": carry * 1e9,
+                             "final_mv": final * 1e3})
 
 
 def contributors(text, count=5):

@@ -355,6 +355,54 @@ def test_wake_settling_refuses_late_or_missing():
         post.wake_settling(time, output, 0 * enable, 3.3, 0.016)
 
 
+# ----------------------------------------------------------------------------
+# Mode change figures
+# ----------------------------------------------------------------------------
+
+def mode_record(taus, final=0.016, events=(100e-9, 700e-9, 1300e-9)):
+    """Output that steps away by a quarter of full scale at each event and
+    settles back with its own time constant."""
+    time = np.linspace(0, 1900e-9, 19001)
+    output = np.zeros_like(time)
+    for k, (start, tau) in enumerate(zip(events, taus)):
+        stop = events[k + 1] if k + 1 < len(events) else time[-1] + 1
+        inside = (time >= start) & (time < stop)
+        output[inside] = final - 0.008 * np.exp(-(time[inside] - start) / tau)
+    return time, output
+
+
+def test_mode_settling_known_answer_in_both_orders():
+    # a 8 mV step into a 0.32 mV band settles in ln(25) tau
+    factor = np.log(0.008 / 0.00032)
+    events = [100e-9, 700e-9, 1300e-9]
+    for taus in ((10e-9, 30e-9, 60e-9), (60e-9, 30e-9, 10e-9)):
+        time, output = mode_record(taus)
+        found = post.mode_settling(time, output, events, 0.016)
+        assert found == pytest.approx([factor * tau for tau in taus], rel=0.01)
+
+
+def test_mode_settling_refuses_disorder_and_late_settling():
+    time, output = mode_record((10e-9, 30e-9, 60e-9))
+    with pytest.raises(MeasureError):
+        post.mode_settling(time, output, [700e-9, 100e-9, 1300e-9], 0.016)
+    with pytest.raises(MeasureError):
+        post.mode_settling(time, output, [], 0.016)
+    time, output = mode_record((10e-9, 30e-9, 400e-9))
+    with pytest.raises(MeasureError):
+        post.mode_settling(time, output, [100e-9, 700e-9, 1300e-9], 0.016)
+
+
+def test_one_edge_finds_the_right_edge():
+    time = np.linspace(0, 1e-6, 1001)
+    level = np.where(time < 0.5e-6, 3.3, 0.0)
+    assert post.one_edge(time, level, 1.65, rising=False) == pytest.approx(0.5e-6, abs=2e-9)
+    with pytest.raises(MeasureError):
+        post.one_edge(time, level, 1.65, rising=True)
+    twice = np.where((time < 0.3e-6) | ((time > 0.6e-6) & (time < 0.8e-6)), 3.3, 0.0)
+    with pytest.raises(MeasureError):
+        post.one_edge(time, twice, 1.65, rising=False)
+
+
 def test_check_final():
     post.check_final(0.016)
     for wrong in (0.0, 0.008, -0.016, 0.032):
