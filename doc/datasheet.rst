@@ -67,8 +67,8 @@ gyro_trim    hv NMOS bank switches and their static CMOS decode          schemat
 1.2 Core layout
 ~~~~~~~~~~~~~~~
 
-gyro_core holds the 256 npn13G2 units and 776 cap_cmim units of both
-integrators on 160430 um2. It is drawn by layout/gyro_core.py, which reads
+gyro_core holds the 256 npn13G2 units and 692 cap_cmim units of both
+integrators on 170990 um2. It is drawn by layout/gyro_core.py, which reads
 the capacitor units and their nets from the schematic. The halves of each
 coefficient are interleaved in common-centroid quads. The capacitor units
 sit in one array inside a ring of dummies on vss, with the rows of C1
@@ -651,6 +651,25 @@ starts. The
 three mismatch samples of each corner, from the same run, give trimmed
 cutoffs of 49.45 to 50.14 MHz in long range and 98.10 to 100.35 MHz in
 short range.
+
+Ten mismatch samples a corner (``make trim-samples``, run at tt and ss_cold
+only) give the figures below. ff_hot was not run, because its slow
+operating point (open item ff_hot_operating_point) makes ten samples there
+cost about 100 CPU minutes.
+
+=======  ========  ===================  ===================  ===================  ===================
+Corner   Samples   Long untrimmed       Long trimmed         Short untrimmed      Short trimmed
+=======  ========  ===================  ===================  ===================  ===================
+tt       10 of 10  44.48 to 53.94       49.67 to 50.28       88.83 to 108.48      99.42 to 100.64
+ss_cold  9 of 10   37.09 to 45.07       49.00 to 49.99       75.60 to 92.57       98.10 to 99.34
+=======  ========  ===================  ===================  ===================  ===================
+
+Every figure is in MHz, and every trimmed one lies within +- 3 %. Sample 5
+at ss_cold gave no figure and stands as a listed miss: the DC gain of its
+default-code run at 27 C came out at 0.0624 against 0.080 nominal, outside
+the trim bench's 20 % guard against a wrong operating point, and the run
+stopped there. Whether that gain is the sample's own or a wrong operating
+point has not been checked.
 
 9.3 Cutoff against code
 ~~~~~~~~~~~~~~~~~~~~~~~
