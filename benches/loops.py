@@ -29,7 +29,6 @@ class Loop(NamedTuple):
     terminal: int       # terminal of those devices that is cut
     net: str            # net they are cut from
     fixture: str = ""   # testbench lines for a loop taken out of the macro
-    hints: bool = False # operating point from the power-up hints
 
 
 def units(prefix, count, nodes):
@@ -69,7 +68,7 @@ LOOPS = [
          chain_fixture("40u")),
     Loop("chain_low", "gyro_integ", "xchain", r"xq_kp\d+", 1, "k_p",
          chain_fixture("10u")),
-    Loop("split", "gyro_split", "xsplit", r"xq_ku\d+", 1, "kup", hints=True),
+    Loop("split", "gyro_split", "xsplit", r"xq_ku\d+", 1, "kup"),
     # reference, in the macro so that every gate and base line is loaded
     Loop("ptat", "gyro_ptat", "xreference", r"xmp_cm\d+", 1, "vbp0"),
     Loop("vbe", "gyro_ptat", "xreference", r"xq_vf", 1, "vbe_c"),
@@ -238,20 +237,15 @@ def deck(header, cells, top, loop, records):
                    "vsupply vdd 0 {vdd}"]
         path = loop.instance
         powerup = []
-    elif loop.hints:
-        # The split loop's operating point starts from the hints of a
-        # power-up ramp, as in the ac decks. With the bank in place its plain
-        # one at tt ran for more than 30 minutes. The other loops solve
-        # without, and a ramp costs minutes at ff_hot.
+    else:
+        # The macro's operating point starts from the hints of a power-up
+        # ramp, as in the ac decks. With the bank in place the plain one of
+        # the split loop at tt ran for more than 30 minutes, and that of the
+        # ptat loop for more than 12.
         circuit = [top, (ROOT / "benches" / "harness.inc").read_text(),
                    f".include {ROOT}/benches/powerup.inc", "vdrive drive 0 dc 0"]
         path = f"xdut.{loop.instance}"
         powerup = [f".include {ROOT}/benches/powerup.ctl"]
-    else:
-        circuit = [top, (ROOT / "benches" / "harness.inc").read_text(),
-                   "venable en_drive 0 {vdd}", "vdrive drive 0 dc 0"]
-        path = f"xdut.{loop.instance}"
-        powerup = []
     node = f"{path}.{loop.net}_loop"
     source = f"v.{path}.vprobe"
     # Both injections share one run. Each ac solves its own operating point
