@@ -490,7 +490,7 @@ extracted_selft         Magic's netlist drops selft, which layout/selft.py resto
 crossings               the split bench found no operating point at ss, 3.6 V, -40 C
 delay_budget            V-to-I and splitter add about 600 ps at 50 MHz against 50 ps, removed as latency
 current_budget          gyro_split draws 1.01 mA against its 0.30 mA target, the macro 2.34 mA against 4 mA
-cutoff_sigma            30 samples at tt gave 6.9 % cutoff sigma against the 5 % aim before the bank, row met
+cutoff_sigma            30 samples at tt give 7.5 % cutoff sigma against the 5 % aim, row met with 0.26 MHz to spare
 excess_phase            integrator 1 adds 2.92 degrees at tt against 2, and 2.68 to 3.36 across corners
 thd_mismatch            5 of 10 mismatch samples of the full-scale tone below -35 dBc against an aim of 8
 beta_compensation       base-current compensation of the capacitor nodes is not built
