@@ -236,10 +236,10 @@ R5-5  THD under mismatch is quoted from a run on     risks thd under      next r
 R5-6  the sizing tables' measurements have no tests  minor                measurements moved into pure functions      tests/test_tables.py, 24 tests  met, table_tests closed
                                                                           with known-answer, both-order and
                                                                           garbled-input tests
-R5-7  CI took 272 CPU minutes, which 2 cores cannot  blocks landing on a  extracted rows judged once in gyro_core's   time of .ci/run on a clean      not met, see pending ci_time
-      finish in 120 minutes                          2-core machine       file, the tone's mismatch sample moved to   clone
-                                                                          make samples, one operating point per loop
-                                                                          injection and 10 points a decade in the
+R5-7  CI took 272 CPU minutes, which 2 cores cannot  blocks landing on a  extracted rows judged once in gyro_core's   time of .ci/run on a clean      not met, about 410 CPU minutes
+      finish in 120 minutes                          2-core machine       file, the tone's mismatch sample moved to   clone                           (pending ci_time); the README's first
+                                                                          make samples, one operating point per loop                                  command took 4.9 minutes of wall time
+                                                                          injection and 10 points a decade in the                                     on a fresh clone
                                                                           loops bench, the pulse record ended at 70
                                                                           ns
 B1    two equal slices cannot give 100 MHz, because  blocks               slice B's fixed part sized from the         trimmed_short, ac at sr = 1,    met after trim, 99.22 to 99.59 MHz
