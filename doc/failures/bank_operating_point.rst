@@ -17,10 +17,19 @@ drain junction's leakage and the units' capacitance. In short range the
 seven plate nets of slice B at each node, 28 in all, sit on that, and
 Newton's method from the plain start wanders off on them.
 
-Fix. The ac, noise and tone decks share benches/powerup.inc and
-benches/powerup.ctl: a 300 ns ramp of supply and enable from 0 V, then a
-.nodeset on every net of the macro from its last point (benches/op_hints.inc,
-now 188 nets with the bank's), as the ac decks already did for mismatch
-samples at ss_cold. Both decks then solve at sr = 1: the noise deck gives
-a short-range dynamic range of 49.98 dB and the tone deck -49.17 dBc at tt
-(schematic core). No circuit change was made.
+The same happened at sr = 0 in further decks: the pulse deck's plain
+operating point at tt failed gmin and source stepping, the wake deck's
+enabled one at tt lost the reference's turn-on, and the loops bench's
+split and ptat loops at tt ran for more than 12 and 30 minutes.
+
+Fix. The ac, noise, tone, wake, mode and loop decks take benches/powerup.inc
+and benches/powerup.ctl: a 300 ns ramp of supply and enable from 0 V, then
+a .nodeset on every net of the macro from its last point
+(benches/op_hints.inc, now 188 nets with the bank's), as the ac decks
+already did for mismatch samples at ss_cold. Every run also sets
+rshunt=1e12, which let the pulse deck's plain operating point solve. The
+decks then solve at every corner and in both modes: the noise deck at
+sr = 1 gives a short-range dynamic range of 49.98 dB and the tone deck
+-49.17 dBc at tt (schematic core), and the wake bench at tt 90.8 ns and
+1.30 V. No circuit change was made. At ff_hot the hinted operating point
+is slow (failure note on the operating point at ff_hot).
