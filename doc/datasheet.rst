@@ -161,44 +161,65 @@ schematic, with npn13G2 self-heating off (section 6.1). The block benches
 of section 4.3 are the exception, being schematic throughout. None comes
 from the Verilog-A model.
 
+Sections 4.1 and 9 come from runs of the macro with the capacitor bank at
+its default code. The figures and curves of sections 4.2 to 4.7, 5 and 8
+were made before the bank was drawn, on the core's former capacitors, and
+have not been run again; the bank moved the tt cutoff from 48.75 to
+48.94 MHz and the untrimmed extremes to 40.73 and 59.20 MHz.
+
 4.1 Specification rows
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The table gives each row of the specification with its worst value and the
-spread over the runs of one ``signoff run signoff/gyrologfilter.toml``, the
-one that ``.ci/run`` made on a clean clone of the last circuit commit. It
-covers the three corners, both ends of the temperature range of each corner
-for the crossing rows, and vcm_in of 1.35 and 1.65 V where a row asks for
-it. The drawn core's own ``signoff run signoff/gyro_core.toml`` in the same
-CI run met the cutoff row on the extracted core with the same figures.
+The table gives each row of the specification and of the capacitor bank
+with its worst value and its spread over the corners, both ends of the
+temperature range for the crossing rows, vcm_in of 1.35 and 1.65 V, the
+short-range mode and the mismatch samples where a row asks for them. Run A
+is ``signoff run signoff/gyrologfilter.toml`` in a clean clone of the
+bank's circuit commit, run B ``signoff run signoff/gyro_core.toml`` on the
+same circuit (SIGNOFF PASS), and run C ``signoff sim
+signoff/gyrologfilter.toml loops`` at each corner after the loops bench got
+its operating point hints, because run A's loops bench had timed out at
+ff_hot. Every row is met except mode_change_vce at ss_cold (section 9.5).
 
-=======================================  ===========  ======  ===============  ================  =====
-Row                                      Limit        Worst   Where            Spread            State
-=======================================  ===========  ======  ===============  ================  =====
-cutoff (MHz)                             40 to 60     40.39   ss_cold          40.39 to 59.39    met
-cutoff_crossings, -40 and 125 C (MHz)    40 to 60     40.32   ss_cold, 125 C   40.32 to 59.54    met
-cutoff_mismatch, 30 samples at tt (MHz)  40 to 60     41.38   sample 24        41.38 to 53.11    met
-peaking (dB)                             at most 1    0.0013  ff_hot           0.0002 to 0.0013  met
-peaking_crossings (dB)                   at most 1    0.0013  ff_hot, 125 C    0.0002 to 0.0013  met
-thd, 5 MHz full scale (dBc)              at most -35  -47.30  ss_cold, 1.65 V  -52.14 to -47.30  met
-function_tt, pulse against ideal (%)     at most 10   3.52    tt                                 met
-function, pulse against own ac (%)       at most 5    2.22    ss_cold          1.38 to 2.22      met
-vce_tone (V)                             at most 1.5  1.19    tt, 1.35 V       1.02 to 1.19      met
-vce_wake (V)                             at most 1.5  1.47    ss_cold, 1.65 V  1.26 to 1.47      met
-supply at tt (mA)                        at most 4    2.34    tt                                 met
-powerdown at ff_hot (uA)                 at most 5    0.047   ff_hot                             met
-wakeup (ns)                              at most 500  104     ss_cold, 1.35 V  84 to 104         met
-stability, phase margin (deg)            at least 45  49.9    ff_hot           49.9 to 55.3      met
-startup, reference current (uA)          at least 5   6.96    ss_cold          6.96 to 14.80     met
-dynamic_range, stretch (dB)              at least 50  52.39   ff_hot           52.39 to 53.77    met
-model, cutoff against transistors (%)    at most 5    0.45    ss_cold          0.18 to 0.45      met
-=======================================  ===========  ======  ===============  ================  =====
+======================  ===============================  =========  =======================  ======================  ===
+Row                     Limit                            Worst      Where                    Spread                  Run
+======================  ===============================  =========  =======================  ======================  ===
+cutoff                  at least 40, at most 60 MHz      40.86      ss_cold                  40.86 to 59.01          A
+thd                     at most -35 dBc                  -47.3      ss_cold vcm_in=1.65      -52.12 to -47.3         A
+function_tt             at most 10 %                     3.243      tt                                               A
+function                at most 5 %                      2.244      ss_cold                  1.348 to 2.244          A
+vce_tone                at most 1.5 V                    1.193      tt vcm_in=1.35           1.024 to 1.193          A
+vce_wake                at most 1.5 V                    1.474      ss_cold vcm_in=1.35      1.256 to 1.474          A
+supply                  at most 4 mA                     2.34       tt                                               A
+powerdown               at most 5 uA                     0.084      ff_hot                                           A
+wakeup                  at most 500 ns                   102.6      ss_cold vcm_in=1.35      84.06 to 102.6          A
+stability               at least 45 deg                  49.93      ff_hot                   49.93 to 55.26          C
+startup                 at least 5 uA                    6.965      ss_cold tramp_us=0.01    6.965 to 14.8           A
+model                   at most 5 %                      0.5324     ss_cold                  0.2156 to 0.5324        A
+dynamic_range           at least 50 dB (stretch)         52.4       ff_hot                   52.4 to 53.74           A
+peaking_short           at most 1 dB                     0.001593   tt sr=1                  0.0003186 to 0.001593   A
+thd_short               at most -35 dBc                  -47.15     ss_cold sr=1 vcm_in=1.5  -51.41 to -47.15        A
+vce_short               at most 1.5 V                    1.127      tt sr=1 vcm_in=1.5       1.085 to 1.127          A
+mode_change             at most 500 ns                   99.08      ss_cold                  84.27 to 99.08          A
+mode_change_vce         at most 1.5 V                    1.513      ss_cold                  1.257 to 1.513          A
+dynamic_range_short     at least 47 dB (stretch)         49.43      ff_hot sr=1              49.43 to 50.69          A
+trimmed                 at least 48.5, at most 51.5 MHz  49.15      ss_cold                  49.15 to 50.24          A
+trimmed_short           at least 97, at most 103 MHz     99.22      ss_cold                  99.22 to 99.59          A
+trimmed_mismatch        at least 48.5, at most 51.5 MHz  49.45      ss_cold sample 2         49.45 to 50.14          A
+trimmed_short_mismatch  at least 97, at most 103 MHz     98.1       ss_cold sample 2         98.1 to 100.4           A
+trim_steps              at most 2.5 %                    2.47       tt                                               A
+trim_steps_fall         at least 0 %                     1.857      tt                                               A
+cutoff                  at least 40, at most 60 MHz      40.86      ss_cold                  40.86 to 59.01          B
+cutoff_crossings        at least 40, at most 60 MHz      40.73      ss_cold temp=125         40.73 to 59.2           B
+cutoff_mismatch         at least 40, at most 60 MHz      40.26      tt sample 24             40.26 to 56.34          B
+peaking                 at most 1 dB                     0.0006548  tt                       0.0001682 to 0.0006548  B
+peaking_crossings       at most 1 dB                     0.00139    tt temp=125              0.0001682 to 0.00139    B
+======================  ===============================  =========  =======================  ======================  ===
 
 The smallest phase margin is the splitter's loop, among the eight loops
-that the loops bench breaks. The dynamic range is an estimate from the idle
-.noise of the transistors, integrated from 10 kHz to 100 MHz against the
-full-scale tone (section 4.6). The model row comes from the model bench
-runs of section 8.1, which were made after that sign-off run.
+that the loops bench breaks. The dynamic ranges are estimates from the idle
+.noise of the transistors against the full-scale tone (section 4.6), to
+100 MHz in long range and to 200 MHz in short range.
 
 4.2 Small-signal response
 ~~~~~~~~~~~~~~~~~~~~~~~~~
