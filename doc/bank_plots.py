@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+import plots  # noqa: E402
 import post  # noqa: E402
 
 BUILD = ROOT / "build"
@@ -99,12 +100,7 @@ def short_plot():
             axis.semilogx(freq / 1e6, 20 * np.log10(np.abs(response / gain)),
                           style, color=COLOURS[corner], linewidth=1,
                           label=f"{LABELS[corner]}, {'short' if suffix else 'long'}")
-    axis.axhline(-3.0103, color="grey", linewidth=0.5)
-    axis.set_xlim(5, 1000)
-    axis.set_ylim(-30, 2)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("gain over DC gain (dB)")
-    axis.grid(True, which="both", linewidth=0.3)
+    plots.gain_axis(axis, (5, 1000), (-30, 2))
     axis.legend(fontsize=7, loc="lower left")
     save(figure, "bank_short_range.png")
 

@@ -33,6 +33,16 @@ def ideal(freq, gain):
     return gain / (1 + np.sqrt(2) * s + s * s)
 
 
+def gain_axis(axis, xlim, ylim):
+    """Frequency axis in MHz, gain over DC gain in dB, -3 dB marked."""
+    axis.axhline(-3.0103, color="grey", linewidth=0.5)
+    axis.set_xlim(*xlim)
+    axis.set_ylim(*ylim)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("gain over DC gain (dB)")
+    axis.grid(True, which="both", linewidth=0.3)
+
+
 def response_plot():
     freq, response = post.complex_response(
         measure.read_wrdata(run_folder("ac") / "ac.txt"))
@@ -42,12 +52,7 @@ def response_plot():
                   label="extracted core, tt")
     axis.semilogx(freq / 1e6, 20 * np.log10(np.abs(ideal(freq, gain) / gain)),
                   "--", label="ideal 50 MHz Butterworth")
-    axis.axhline(-3.0103, color="grey", linewidth=0.5)
-    axis.set_xlim(1, 2000)
-    axis.set_ylim(-60, 5)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("gain over DC gain (dB)")
-    axis.grid(True, which="both", linewidth=0.3)
+    gain_axis(axis, (1, 2000), (-60, 5))
     axis.legend()
     figure.tight_layout()
     figure.savefig(PLOTS / "response.png")
