@@ -62,11 +62,23 @@ STEP_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32)
 # The sweep starts far enough below every cutoff that its first point is the
 # DC gain within 0.001 dB.
 SWEEP        = "ac dec 40 2meg 400meg"
-RAMP         = "tran 0.2n 300n 0 0.5n uic"
 GAIN_TOLERANCE = 0.2
 SUPPLY_DROP  = 0.01         # of vdd, across the harness's 1 ohm
 STEP_TIMEOUT = 600          # s, one analysis with its reset
 RUN_TIMEOUT  = 3600         # s, a whole ngspice run
+
+
+def powerup_ramp(path=ROOT / "benches" / "powerup.ctl"):
+    """The power-up transient of the other decks, so that both ramp alike."""
+    ramps = [line.strip() for line in Path(path).read_text().splitlines()
+             if line.strip().startswith("tran ")]
+    if len(ramps) != 1:
+        raise MeasureError(f"{Path(path).name} holds {len(ramps)} tran "
+                           f"lines, 1 expected")
+    return ramps[0]
+
+
+RAMP = powerup_ramp()
 
 
 def pin_code(code):

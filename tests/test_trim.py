@@ -442,3 +442,15 @@ def test_ramp_starts_from_the_deck_state():
 def test_hint_defaults_refuse_an_empty_file():
     with pytest.raises(MeasureError):
         trim.hint_defaults(".nodeset v(en)=0\n")
+
+
+def test_ramp_is_the_decks_own(tmp_path):
+    assert trim.RAMP.startswith("tran ") and trim.RAMP.endswith(" uic")
+    two = tmp_path / "two.ctl"
+    two.write_text("tran 1n 10n\ntran 1n 20n\n")
+    with pytest.raises(MeasureError):
+        trim.powerup_ramp(two)
+    none = tmp_path / "none.ctl"
+    none.write_text("reset\n")
+    with pytest.raises(MeasureError):
+        trim.powerup_ramp(none)
