@@ -179,7 +179,14 @@ bank's circuit commit, run B ``signoff run signoff/gyro_core.toml`` on the
 same circuit (SIGNOFF PASS), and run C ``signoff sim
 signoff/gyrologfilter.toml loops`` at each corner after the loops bench got
 its operating point hints, because run A's loops bench had timed out at
-ff_hot. Every row is met except mode_change_vce at ss_cold (section 9.5).
+ff_hot. Two requirements of the specification fail. The untrimmed cutoff
+under mismatch fails at ss_cold and ff_hot, where ten fixed-seed samples
+give 35.97 to 42.58 MHz (4 of 10 below 40 MHz) and 52.65 to 62.41 MHz (6
+of 10 above 60 MHz, section 5), and the cutoff_mismatch figure below is
+from the typical corner only. The vce_wake figure is for a wake in long
+range. A wake in short range puts 1.513 V on the chain junctions of
+integrator 1 at ss_cold and fails the VCE row (mode_change_vce, section
+9.5). Every other row is met.
 
 ======================  ===============================  =========  =======================  ======================  ===
 Row                     Limit                            Worst      Where                    Spread                  Run
@@ -350,9 +357,11 @@ ff_hot   84.2        80.2         16.64        1.26
 
 The output stays near zero for 70 to 86 ns after en rises, while the
 reference and the bias lines start, then overshoots its final value by 14 %
-(ff_hot) to 27 % (ss_cold) before it settles. The largest VCE during wake is
-on the chain junctions Qd at ss_cold, under the specification's 1.5 V
-(section 7, chain_wake_vce).
+(ff_hot) to 27 % (ss_cold) before it settles. The largest VCE during a
+wake in long range is on the chain junctions Qd at ss_cold, under the
+specification's 1.5 V (section 7, chain_wake_vce). A wake in short range
+puts 1.513 V on the same junctions of integrator 1 at ss_cold and fails
+that limit (section 9.5).
 
 .. figure:: plots/wake.png
 
@@ -450,9 +459,11 @@ At tt the cutoff sigma is 3.35 MHz, 6.9 % of the mean of 48.9 MHz, and Q
 spans 0.646 to 0.758. At ss_cold and ff_hot Q spans 0.655 to 0.751, and
 every sample solved with the ac bench's operating point hints (section 6.1).
 doc/samples_corners.txt lists each sample. These figures were taken before
-the capacitor bank was drawn, at the core's former capacitors. The
-production trim of section 9 brings every die to 50 MHz +- 3 %, so the
-spread above matters for the trim range rather than for the application.
+the capacitor bank was drawn, at the core's former capacitors.
+
+The specification's untrimmed cutoff row fails under mismatch at ss_cold
+and ff_hot. The production trim of section 9 brings each die to
+50 MHz +- 3 % at test, but it does not meet the untrimmed row.
 
 6. Application notes
 --------------------
@@ -511,11 +522,11 @@ extracted_selft         Magic's netlist drops selft, which layout/selft.py resto
 crossings               the split bench found no operating point at ss, 3.6 V, -40 C
 delay_budget            V-to-I and splitter add about 600 ps at 50 MHz against 50 ps, removed as latency
 current_budget          gyro_split draws 1.01 mA against its 0.30 mA target, the macro 2.34 mA against 4 mA
-cutoff_sigma            30 samples at tt give 7.5 % cutoff sigma against the 5 % aim, row met with 0.26 MHz to spare
+cutoff_sigma            cutoff under mismatch fails at ss_cold (35.97 to 42.58 MHz) and ff_hot (52.65 to 62.41 MHz)
 excess_phase            integrator 1 adds 2.92 degrees at tt against 2, and 2.68 to 3.36 across corners
 thd_mismatch            5 of 10 mismatch samples of the full-scale tone below -35 dBc against an aim of 8
 beta_compensation       base-current compensation of the capacitor nodes is not built
-chain_wake_vce          chain junctions Qd reach 1.474 V during wake at ss_cold against an aim of 1.40 V
+chain_wake_vce          Qd reach 1.474 V in a long-range wake at ss_cold against an aim of 1.40 V
 supply_term             I0 moves 0.29 % between 3.0 and 3.6 V at tt
 overdrive_vce           at 1.5 times full scale the V-to-I pair reaches 2.52 V VCE and THD -31.94 dBc
 model_hd3               the model's HD3 at 5 MHz is 3 to 29 dB below the transistors', and its knee bends late

@@ -261,4 +261,6 @@ B4    ten samples at three corners in both modes     breaks the           three 
 B5    a mode-change bench that starts awake sees no  risks mode_change    the mode bench wakes in short range from    mode_change, mode_change_vce    settling met, 84 to 99 ns after each
       charge step                                                         sleep, lets sr fall and takes the major                                     change; VCE 1.513 V at ss_cold
                                                                           carry                                                                       (pending mode_change_vce)
+R5-8  the documents give the cutoff under mismatch   misleads users       README and datasheet say both fail, with    make samples-corners, mode      stated
+      and the short-range wake VCE as met                                 figures                                     bench
 ====  =============================================  ===================  ==========================================  ==============================  =====================================

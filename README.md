@@ -77,8 +77,15 @@ with the same run's transistors. The last column names the run:
 | peaking | at most 1 dB | 0.0006548 | tt | 0.0001682 to 0.0006548 | B |
 | peaking_crossings | at most 1 dB | 0.00139 | tt temp=125 | 0.0001682 to 0.00139 | B |
 
-mode_change_vce misses its limit at ss_cold and stands in signoff/pending
-with its reason, so the sign-off run of the filter ends SIGNOFF OPEN.
+The cutoff_mismatch figure is from the typical corner only. The
+untrimmed cutoff under mismatch fails at ss_cold and ff_hot, where ten
+fixed-seed samples of the ac bench give 35.97 to 42.58 MHz (4 of 10 below
+40 MHz) and 52.65 to 62.41 MHz (6 of 10 above 60 MHz), from
+`make samples-corners` (datasheet section 5). The vce_wake figure is for a
+wake in long range. A wake in short range puts 1.513 V on the chain
+junctions of integrator 1 at ss_cold and fails the limit (mode_change_vce).
+Both stand in signoff/pending with their reasons. mode_change_vce is a row
+of the filter's sign-off run, which therefore ends SIGNOFF OPEN.
 
 The datasheet, doc/datasheet.rst, gives the blocks, pins, operating
 conditions, characteristics by corner and crossing, the capacitor bank and
