@@ -366,6 +366,102 @@ let vce_now = v(xdut.xreference.n0_s)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xreference.xq_nr8 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr9 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr10 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr11 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr12 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr13 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr14 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr15 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr16 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr17 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr18 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr19 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr20 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr21 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr22 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr23 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr24 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr25 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr26 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr27 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr28 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr29 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr30 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr31 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.xreference.n0_s)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nr32 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.xreference.n0_h) - v(xdut.vbn0)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
@@ -466,6 +562,294 @@ let vce_now = v(xdut.vbn0)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
 echo "xdut.xreference.xq_nl24 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl25 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl26 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl27 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl28 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl29 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl30 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl31 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl32 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl33 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl34 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl35 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl36 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl37 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl38 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl39 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl40 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl41 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl42 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl43 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl44 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl45 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl46 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl47 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl48 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl49 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl50 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl51 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl52 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl53 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl54 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl55 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl56 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl57 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl58 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl59 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl60 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl61 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl62 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl63 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl64 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl65 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl66 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl67 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl68 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl69 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl70 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl71 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl72 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl73 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl74 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl75 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl76 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl77 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl78 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl79 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl80 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl81 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl82 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl83 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl84 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl85 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl86 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl87 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl88 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl89 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl90 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl91 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl92 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl93 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl94 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl95 $&vce_hi $&vce_lo" >> vce.txt
+let vce_now = v(xdut.vbn0)
+let vce_hi = vecmax(vce_now)
+let vce_lo = vecmin(vce_now)
+echo "xdut.xreference.xq_nl96 $&vce_hi $&vce_lo" >> vce.txt
 let vce_now = v(xdut.xreference.g2_s) - v(xdut.xreference.g2_m)
 let vce_hi = vecmax(vce_now)
 let vce_lo = vecmin(vce_now)
