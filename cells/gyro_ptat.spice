@@ -205,9 +205,10 @@ xmp_nr5  n0_c     vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 xmp_nr6  n0_c     vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 xmp_nr7  n0_c     vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 xmp_nr8  n0_c     vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
-* 20 uA/um. Twice the width loaded core_g enough to stop the power-up ramp
-* of two mismatch samples at ss_cold in the reference's cascode gate replica.
-xmn_nc   n0_c     core_g   n0_s     vss      sg13_hv_nmos w=4u l=0.5u ng=1
+* Kept at the size it had at 20 uA. A wider cascode loaded core_g enough to
+* stop the operating point of the reference's cascode gate replica at
+* ss_cold (split fixture of the model bench, two ac mismatch samples).
+xmn_nc   n0_c     core_g   n0_s     vss      sg13_hv_nmos w=2u l=0.5u ng=1
 * Dominant pole of the helper loop. Without it the loop crossed 1 near
 * 1.2 GHz with no phase margin, behind the pole of the loaded base line.
 * It returns to the follower's collector, not to vss, so that the base is
