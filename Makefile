@@ -65,7 +65,7 @@ samples:
 # ac bench on ten mismatch samples at the slow and fast corners, drawn core
 # as extracted
 samples-corners: layout
-	signoff sim $(CONFIG) ac --corner ss_cold,ff_hot --samples 10 -j $(JOBS) \
+	signoff sim $(CORE) ac --corner ss_cold,ff_hot --samples 10 -j $(JOBS) \
 	    --out build/samples_corners
 
 # ac bench and a power-up from 0 V with the kit's self-heating on, typical

@@ -162,7 +162,7 @@ of section 4.3 are the exception, being schematic throughout. None comes
 from the Verilog-A model.
 
 Sections 4.1 and 9 come from runs of the macro with the capacitor bank at
-its default code. The figures and curves of sections 4.2 to 4.7, 5 and 8
+its default code. The figures and curves of sections 4.2 to 4.7 and 8
 were made before the bank was drawn, on the core's former capacitors, and
 have not been run again; the bank moved the tt cutoff from 48.75 to
 48.94 MHz and the untrimmed extremes to 40.73 and 59.20 MHz.
@@ -181,7 +181,7 @@ signoff/gyrologfilter.toml loops`` at each corner after the loops bench got
 its operating point hints, because run A's loops bench had timed out at
 ff_hot. Two requirements of the specification fail. The untrimmed cutoff
 under mismatch fails at ss_cold and ff_hot, where ten fixed-seed samples
-give 35.97 to 42.58 MHz (4 of 10 below 40 MHz) and 52.65 to 62.41 MHz (6
+give 38.12 to 44.02 MHz (2 of 10 below 40 MHz) and 55.47 to 63.56 MHz (5
 of 10 above 60 MHz, section 5), and the cutoff_mismatch figure below is
 from the typical corner only. The vce_wake figure is for a wake in long
 range. A wake in short range puts 1.513 V on the chain junctions of
@@ -439,31 +439,33 @@ response, with the best-fit latency removed. The function rows of section
 5. Cutoff under mismatch
 ------------------------
 
-The untrimmed window of 40 to 60 MHz holds mismatch at the typical corner
-only. The kit's rppd and cap_cmim take 1.494 of the window's 1.5:1 between
-ss_cold and ff_hot, so any mismatch spread at those corners crosses the
-window's edge. Q under mismatch is most of the spread. The table gives the
-cutoff distribution from fixed-seed samples of the ac bench with the
-extracted core.
+The specification's untrimmed cutoff row holds under mismatch at every
+corner. It is met at tt and fails at ss_cold and ff_hot. The kit's rppd and
+cap_cmim move the cutoff 1.494:1 between those corners against the window's
+1.5:1, and the macro's own nominal cutoffs leave 2.1 % of room below
+ss_cold and 1.7 % above ff_hot, against a cutoff sigma near 4 % at both
+corners. The table gives the cutoff over the fixed-seed samples of the ac
+bench with the extracted core, rows cutoff_mismatch and
+cutoff_mismatch_corners of the drawn core's configuration.
 
-=======  =======  ======  ==============  =============  ==================================================================================
+=======  =======  ======  ==============  =============  ================================================================================
 Corner   Samples  Solved  Cutoff (MHz)    Outside 40 to  Run
                                           60 MHz
-=======  =======  ======  ==============  =============  ==================================================================================
-tt       30       30      41.38 to 53.11  0              ``signoff run signoff/gyrologfilter.toml``, row cutoff_mismatch
-ss_cold  10       10      35.97 to 42.58  4 below 40     ``make samples-corners`` (``signoff sim signoff/gyrologfilter.toml ac --corner ss_cold,ff_hot --samples 10``)
-ff_hot   10       10      52.65 to 62.41  6 above 60     the same run
-=======  =======  ======  ==============  =============  ==================================================================================
+=======  =======  ======  ==============  =============  ================================================================================
+tt       30       30      40.26 to 56.34  0              ``signoff run signoff/gyro_core.toml``, row cutoff_mismatch, before the change below
+ss_cold  10       10      38.12 to 44.02  2 below 40     ``signoff sim signoff/gyro_core.toml ac --corner ss_cold,ff_hot --samples 10``
+ff_hot   10       10      55.47 to 63.56  5 above 60     the same run
+=======  =======  ======  ==============  =============  ================================================================================
 
-At tt the cutoff sigma is 3.35 MHz, 6.9 % of the mean of 48.9 MHz, and Q
-spans 0.646 to 0.758. At ss_cold and ff_hot Q spans 0.655 to 0.751, and
-every sample solved with the ac bench's operating point hints (section 6.1).
-doc/samples_corners.txt lists each sample. These figures were taken before
-the capacitor bank was drawn, at the core's former capacitors.
+Q under mismatch is the larger part of the spread. At ss_cold Q spans
+0.680 to 0.729 (sigma 2.8 %) and f0 has a sigma of 2.8 %, which follows I0
+and the chain groups of both integrators. doc/samples_corners.txt lists
+each sample, and the failure note on the cutoff under mismatch at the
+corners gives the split of the spread by block and the attempts to narrow
+it.
 
-The specification's untrimmed cutoff row fails under mismatch at ss_cold
-and ff_hot. The production trim of section 9 brings each die to
-50 MHz +- 3 % at test, but it does not meet the untrimmed row.
+The production trim of section 9 brings each die to 50 MHz +- 3 % at test,
+but it does not meet the untrimmed row.
 
 6. Application notes
 --------------------
@@ -515,26 +517,27 @@ than the 1 ohm of the testbenches, and drive en through 100 ohm with a
 The items below are open at this revision, each under its key in
 signoff/pending. No limit of the specification is eased by any of them.
 
-======================  ==========================================================================================
-Item                    State
-======================  ==========================================================================================
-extracted_selft         Magic's netlist drops selft, which layout/selft.py restores in a copy
-crossings               the split bench found no operating point at ss, 3.6 V, -40 C
-delay_budget            V-to-I and splitter add about 600 ps at 50 MHz against 50 ps, removed as latency
-current_budget          gyro_split draws 1.01 mA against its 0.30 mA target, the macro 2.34 mA against 4 mA
-cutoff_sigma            cutoff under mismatch fails at ss_cold (35.97 to 42.58 MHz) and ff_hot (52.65 to 62.41 MHz)
-excess_phase            integrator 1 adds 2.92 degrees at tt against 2, and 2.68 to 3.36 across corners
-thd_mismatch            5 of 10 mismatch samples of the full-scale tone below -35 dBc against an aim of 8
-beta_compensation       base-current compensation of the capacitor nodes is not built
-chain_wake_vce          Qd reach 1.474 V in a long-range wake at ss_cold against an aim of 1.40 V
-supply_term             I0 moves 0.29 % between 3.0 and 3.6 V at tt
-overdrive_vce           at 1.5 times full scale the V-to-I pair reaches 2.52 V VCE and THD -31.94 dBc
-model_hd3               the model's HD3 at 5 MHz is 3 to 29 dB below the transistors', and its knee bends late
-trim_step_short         the short-range step from code 7 to 8 is 2.95 % against the 2.5 % of the step budget
-mode_change_vce         Qd of integrator 1 reaches 1.513 V at ss_cold in the short-range wake of the mode bench
-ff_hot_operating_point  the macro's operating point at ff_hot needs true gmin stepping, several minutes a run
-ci_time                 the whole .ci/run takes more than its 200 CPU minutes
-======================  ==========================================================================================
+=======================  ==========================================================================================
+Item                     State
+=======================  ==========================================================================================
+extracted_selft          Magic's netlist drops selft, which layout/selft.py restores in a copy
+crossings                the split bench found no operating point at ss, 3.6 V, -40 C
+delay_budget             V-to-I and splitter add about 600 ps at 50 MHz against 50 ps, removed as latency
+current_budget           gyro_split draws 1.01 mA and gyro_ptat 0.56 mA against 0.30 and 0.35 mA, the macro 2.58 mA against 4 mA
+cutoff_sigma             the cutoff sigma at tt stays above the plan's 5 % aim (section 5)
+excess_phase             integrator 1 adds 2.92 degrees at tt against 2, and 2.68 to 3.36 across corners
+thd_mismatch             5 of 10 mismatch samples of the full-scale tone below -35 dBc against an aim of 8
+beta_compensation        base-current compensation of the capacitor nodes is not built
+chain_wake_vce           Qd reach 1.474 V in a long-range wake at ss_cold against an aim of 1.40 V
+supply_term              I0 moves 0.29 % between 3.0 and 3.6 V at tt
+overdrive_vce            at 1.5 times full scale the V-to-I pair reaches 2.52 V VCE and THD -31.94 dBc
+model_hd3                the model's HD3 at 5 MHz is 3 to 29 dB below the transistors', and its knee bends late
+trim_step_short          the short-range step from code 7 to 8 is 2.95 % against the 2.5 % of the step budget
+mode_change_vce          Qd of integrator 1 reaches 1.513 V at ss_cold in the short-range wake of the mode bench
+ff_hot_operating_point   the macro's operating point at ff_hot needs true gmin stepping, several minutes a run
+ci_time                  the whole .ci/run takes more than its 200 CPU minutes
+cutoff_mismatch_corners  the untrimmed cutoff under mismatch gives 38.12 to 44.02 MHz at ss_cold and 55.47 to 63.56 MHz at ff_hot after three recorded attempts (section 5)
+=======================  ==========================================================================================
 
 8. Model and long sweeps
 ------------------------
@@ -699,9 +702,10 @@ ss_cold  9 of 10   37.09 to 45.07       49.00 to 49.99       75.60 to 92.57     
 Every figure is in MHz, and every trimmed one lies within +- 3 %. Sample 5
 at ss_cold gave no figure and stands as a listed miss: the DC gain of its
 default-code run at 27 C came out at 0.0624 against 0.080 nominal, outside
-the trim bench's 20 % guard against a wrong operating point, and the run
-stopped there. Whether that gain is the sample's own or a wrong operating
-point has not been checked.
+the trim bench's guard against a wrong operating point as it stood then
+(20 %), and the run stopped there. The guard now admits 40 %, because the
+ac bench's mismatch samples spread the DC gain with 7 % sigma, and this
+sample has not been run again.
 
 9.3 Cutoff against code
 ~~~~~~~~~~~~~~~~~~~~~~~

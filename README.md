@@ -79,9 +79,9 @@ with the same run's transistors. The last column names the run:
 
 The cutoff_mismatch figure is from the typical corner only. The
 untrimmed cutoff under mismatch fails at ss_cold and ff_hot, where ten
-fixed-seed samples of the ac bench give 35.97 to 42.58 MHz (4 of 10 below
-40 MHz) and 52.65 to 62.41 MHz (6 of 10 above 60 MHz), from
-`make samples-corners` (datasheet section 5). The vce_wake figure is for a
+fixed-seed samples of the ac bench give 38.12 to 44.02 MHz (2 of 10 below
+40 MHz) and 55.47 to 63.56 MHz (5 of 10 above 60 MHz), from the row
+cutoff_mismatch_corners (datasheet section 5). The vce_wake figure is for a
 wake in long range. A wake in short range puts 1.513 V on the chain
 junctions of integrator 1 at ss_cold and fails the limit (mode_change_vce).
 Both stand in signoff/pending with their reasons. mode_change_vce is a row
