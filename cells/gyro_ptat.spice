@@ -194,27 +194,16 @@ xr_vbe   vbe_b    vss      vss               rppd w=1u l=107u
 * NPN base lines
 * ----------------------------------------------------------------------------
 
-* PTAT reference, eight P units into 32 N units
-* The N units set the damping sinks of both x1 halves, so their group
-* mismatch reaches Q undivided. 32 units hold it to 1.8 % sigma.
+* PTAT reference, two P units into eight N units
 xmp_nr1  n0_c     vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
 xmp_nr2  n0_c     vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
-xmp_nr3  n0_c     vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
-xmp_nr4  n0_c     vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
-xmp_nr5  n0_c     vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
-xmp_nr6  n0_c     vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
-xmp_nr7  n0_c     vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
-xmp_nr8  n0_c     vbp0     vdd      vdd      sg13_hv_pmos w=8u l=2u ng=2
-* Kept at the size it had at 20 uA. A wider cascode loaded core_g enough to
-* stop the operating point of the reference's cascode gate replica at
-* ss_cold (split fixture of the model bench, two ac mismatch samples).
 xmn_nc   n0_c     core_g   n0_s     vss      sg13_hv_nmos w=2u l=0.5u ng=1
 * Dominant pole of the helper loop. Without it the loop crossed 1 near
 * 1.2 GHz with no phase margin, behind the pole of the loaded base line.
 * It returns to the follower's collector, not to vss, so that the base is
 * lifted with the collector at wake. Returned to vss it delayed vbn0 and put
 * the follower at 1.82 V VCE (wake bench, ss_cold).
-xc_n0    n0_c     n0_h                       cap_cmim w=52u l=52u
+xc_n0    n0_c     n0_h                       cap_cmim w=26u l=26u
 xq_nr1   n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nr2   n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nr3   n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
@@ -223,38 +212,14 @@ xq_nr5   n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nr6   n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nr7   n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nr8   n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr9   n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr10  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr11  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr12  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr13  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr14  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr15  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr16  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr17  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr18  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr19  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr20  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr21  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr22  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr23  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr24  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr25  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr26  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr27  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr28  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr29  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr30  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr31  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nr32  n0_s     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * beta helper
-* Ninety-six diode units load the emitter with 240 uA that tracks the line.
-* The helper's base current, three times what the N units would draw, takes
-* about 3/beta from them, so the damping sinks fall where beta is low and
-* hold Q level from fast to slow HBTs. The collector returns to vdd through
-* a cascode on two VBE.
-xmn_nh   vdd      core_g2  n0_h     vss      sg13_hv_nmos w=32u l=0.5u ng=8
+* Twenty-four diode units load the emitter with 60 uA that tracks the line.
+* The helper's base current, three times what eight units would draw, takes
+* about 3/beta from the N units, so the damping sinks fall where beta is low
+* and hold Q level from fast to slow HBTs. The collector returns to vdd
+* through a cascode on two VBE.
+xmn_nh   vdd      core_g2  n0_h     vss      sg13_hv_nmos w=8u l=0.5u ng=2
 xq_nf    n0_h     n0_c     vbn0     vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nl1   vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nl2   vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
@@ -280,78 +245,6 @@ xq_nl21  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nl22  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nl23  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 xq_nl24  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl25  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl26  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl27  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl28  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl29  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl30  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl31  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl32  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl33  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl34  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl35  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl36  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl37  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl38  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl39  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl40  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl41  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl42  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl43  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl44  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl45  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl46  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl47  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl48  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl49  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl50  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl51  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl52  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl53  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl54  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl55  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl56  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl57  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl58  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl59  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl60  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl61  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl62  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl63  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl64  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl65  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl66  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl67  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl68  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl69  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl70  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl71  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl72  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl73  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl74  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl75  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl76  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl77  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl78  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl79  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl80  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl81  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl82  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl83  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl84  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl85  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl86  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl87  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl88  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl89  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl90  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl91  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl92  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl93  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl94  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl95  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
-xq_nl96  vbn0     vbn0     vss      vss      npn13G2 Nx=1 selft={hbt_selft}
 
 * helper cascode gate, two VBE
 * Taken from vbp0, since a gate from the flat side would wait for vbn0.
