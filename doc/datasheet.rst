@@ -181,7 +181,7 @@ signoff/gyrologfilter.toml loops`` at each corner after the loops bench got
 its operating point hints, because run A's loops bench had timed out at
 ff_hot. Two requirements of the specification fail. The untrimmed cutoff
 under mismatch fails at ss_cold and ff_hot, where ten fixed-seed samples
-give 38.12 to 44.02 MHz (2 of 10 below 40 MHz) and 55.47 to 63.56 MHz (5
+give 37.08 to 45.08 MHz (4 of 10 below 40 MHz) and 53.64 to 64.97 MHz (5
 of 10 above 60 MHz, section 5), and the cutoff_mismatch figure below is
 from the typical corner only. The vce_wake figure is for a wake in long
 range. A wake in short range puts 1.513 V on the chain junctions of
@@ -443,26 +443,25 @@ The specification's untrimmed cutoff row holds under mismatch at every
 corner. It is met at tt and fails at ss_cold and ff_hot. The kit's rppd and
 cap_cmim move the cutoff 1.494:1 between those corners against the window's
 1.5:1, and the macro's own nominal cutoffs leave 2.1 % of room below
-ss_cold and 1.7 % above ff_hot, against a cutoff sigma near 4 % at both
+ss_cold and 1.7 % above ff_hot, against a cutoff sigma of 7.5 % at both
 corners. The table gives the cutoff over the fixed-seed samples of the ac
 bench with the extracted core, rows cutoff_mismatch and
 cutoff_mismatch_corners of the drawn core's configuration.
 
-=======  =======  ======  ==============  =============  ================================================================================
+=======  =======  ======  ==============  =============  ==========================================================================
 Corner   Samples  Solved  Cutoff (MHz)    Outside 40 to  Run
                                           60 MHz
-=======  =======  ======  ==============  =============  ================================================================================
-tt       30       30      40.26 to 56.34  0              ``signoff run signoff/gyro_core.toml``, row cutoff_mismatch, before the change below
-ss_cold  10       10      38.12 to 44.02  2 below 40     ``signoff sim signoff/gyro_core.toml ac --corner ss_cold,ff_hot --samples 10``
-ff_hot   10       10      55.47 to 63.56  5 above 60     the same run
-=======  =======  ======  ==============  =============  ================================================================================
+=======  =======  ======  ==============  =============  ==========================================================================
+tt       30       30      40.26 to 56.34  0              ``signoff run signoff/gyro_core.toml``, row cutoff_mismatch
+ss_cold  10       10      37.08 to 45.08  4 below 40     ``signoff sim signoff/gyro_core.toml ac --corner ss_cold,ff_hot --samples 10``
+ff_hot   10       10      53.64 to 64.97  5 above 60     the same run
+=======  =======  ======  ==============  =============  ==========================================================================
 
-Q under mismatch is the larger part of the spread. At ss_cold Q spans
-0.680 to 0.729 (sigma 2.8 %) and f0 has a sigma of 2.8 %, which follows I0
-and the chain groups of both integrators. doc/samples_corners.txt lists
-each sample, and the failure note on the cutoff under mismatch at the
-corners gives the split of the spread by block and the attempts to narrow
-it.
+Q under mismatch is most of the spread. At ss_cold Q spans 0.661 to 0.781
+(sigma 6.3 %) while f0 has a sigma of 2.6 %, which follows I0.
+doc/samples_corners.txt lists each sample, and the failure note on the
+cutoff under mismatch at the corners gives the split of the spread by block
+and the attempts to narrow it.
 
 The production trim of section 9 brings each die to 50 MHz +- 3 % at test,
 but it does not meet the untrimmed row.
@@ -523,8 +522,8 @@ Item                     State
 extracted_selft          Magic's netlist drops selft, which layout/selft.py restores in a copy
 crossings                the split bench found no operating point at ss, 3.6 V, -40 C
 delay_budget             V-to-I and splitter add about 600 ps at 50 MHz against 50 ps, removed as latency
-current_budget           gyro_split draws 1.01 mA and gyro_ptat 0.56 mA against 0.30 and 0.35 mA, the macro 2.58 mA against 4 mA
-cutoff_sigma             the cutoff sigma at tt stays above the plan's 5 % aim (section 5)
+current_budget           gyro_split draws 1.01 mA against its 0.30 mA target, the macro 2.34 mA against 4 mA
+cutoff_sigma             7.5 % cutoff sigma at tt against the plan's 5 % aim
 excess_phase             integrator 1 adds 2.92 degrees at tt against 2, and 2.68 to 3.36 across corners
 thd_mismatch             5 of 10 mismatch samples of the full-scale tone below -35 dBc against an aim of 8
 beta_compensation        base-current compensation of the capacitor nodes is not built
@@ -536,7 +535,7 @@ trim_step_short          the short-range step from code 7 to 8 is 2.95 % against
 mode_change_vce          Qd of integrator 1 reaches 1.513 V at ss_cold in the short-range wake of the mode bench
 ff_hot_operating_point   the macro's operating point at ff_hot needs true gmin stepping, several minutes a run
 ci_time                  the whole .ci/run takes more than its 200 CPU minutes
-cutoff_mismatch_corners  the untrimmed cutoff under mismatch gives 38.12 to 44.02 MHz at ss_cold and 55.47 to 63.56 MHz at ff_hot after three recorded attempts (section 5)
+cutoff_mismatch_corners  the untrimmed cutoff under mismatch gives 37.08 to 45.08 MHz at ss_cold and 53.64 to 64.97 MHz at ff_hot after three recorded attempts (section 5)
 =======================  ==========================================================================================
 
 8. Model and long sweeps

@@ -263,6 +263,6 @@ B5    a mode-change bench that starts awake sees no  risks mode_change    the mo
                                                                           carry                                                                       (pending mode_change_vce)
 R5-8  the documents give the cutoff under mismatch   misleads users       README and datasheet say both fail, with    make samples-corners, mode      stated
       and the short-range wake VCE as met                                 figures                                     bench
-R5-9  the untrimmed cutoff under mismatch leaves     blocks cutoff        damping reference from 8 to 32 units;       cutoff_mismatch_corners,        not met, worst 38.12 and 63.56 MHz
-      the window at ss_cold and ff_hot                                    three recorded attempts                     failure note                    (pending)
+R5-9  the untrimmed cutoff under mismatch leaves     blocks cutoff        row in CI; three recorded attempts, none    cutoff_mismatch_corners,        not met, worst 37.08 and 64.97 MHz
+      the window at ss_cold and ff_hot                                    kept                                        failure note                    (pending)
 ====  =============================================  ===================  ==========================================  ==============================  =====================================

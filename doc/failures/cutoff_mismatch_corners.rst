@@ -7,10 +7,10 @@ Cutoff under mismatch outside 40 to 60 MHz at ss_cold and ff_hot
 
 The row cutoff_mismatch_corners of the drawn core's configuration holds the
 untrimmed cutoff of ten fixed-seed mismatch samples at ss_cold and at
-ff_hot to 40 to 60 MHz. Before the repair the ac bench with the extracted
-core gave 37.08 to 45.08 MHz at ss_cold (4 of 10 below 40 MHz) and 53.64
-to 64.97 MHz at ff_hot (5 of 10 above 60 MHz), with a cutoff sigma of
-7.5 % at both corners (``signoff sim signoff/gyro_core.toml ac --corner
+ff_hot to 40 to 60 MHz. The ac bench with the extracted core gives 37.08
+to 45.08 MHz at ss_cold (4 of 10 below 40 MHz) and 53.64 to 64.97 MHz at
+ff_hot (5 of 10 above 60 MHz), with a cutoff sigma of 7.5 % at both
+corners (``signoff sim signoff/gyro_core.toml ac --corner
 ss_cold,ff_hot --samples 10``). Every figure in this note comes from that
 bench, with gyro_core as extracted and every other block as schematic,
 unless the attempt names the schematic core.
@@ -51,9 +51,9 @@ gyro_core damping sinks                                     1.4 %      1.4 %   0
 gyro_core cross copies                                      0.1 %      0.1 %   0.0 %
 ==========================================================  =========  ======  ======
 
-The largest term was the damping reference: eight npn13G2 units in
+The largest term is the damping reference: eight npn13G2 units in
 gyro_ptat set vbn0, and with it the 48 damping sinks of both x1 halves, so
-their 3.5 % group sigma reached Q undivided. The remaining terms sit in the
+their 3.5 % group sigma reaches Q undivided. The remaining terms sit in the
 chains. Every chain group (copies, followers, Qk and Qd) carries 16 or 32
 units on a K or E node, whose capacitance sets the excess phase of the
 integrators (2.92 degrees for integrator 1 at tt against the plan's 2).
@@ -73,18 +73,22 @@ The following table lists the attempts.
 =====  ================================================  ==========================================  ============================
 No.    Change                                            Result                                      Kept
 =====  ================================================  ==========================================  ============================
-1      damping reference of vbn0 from 8 to 32 N units    ss_cold 38.12 to 44.02 MHz (2 of 10 below   yes
-       and from 2 to 8 P units, the beta helper load,    40), sigma 4.6 %, Q sigma 2.8 %; ff_hot
-       cascodes and compensation capacitor scaled        55.47 to 63.56 MHz (5 of 10 above 60),
-       alike                                             sigma 4.2 %, Q sigma 2.7 %; nominal
-                                                         cutoff and Q unchanged
-1a     the same with the reference's cascode widened to  at 8 um the power-up ramp stopped in the    no, the cascode keeps its
-       8 or 4 um for its fourfold current                cascode gate replica for ss_cold samples    2 um
-                                                         5 and 8; at 4 um the model bench's split
-                                                         fixture found no operating point at
-                                                         ss_cold
-2      attempt 1 and the PTAT pair from 8 and 64 to 16   ss_cold 35.23 to 43.43 MHz (6 of 10         no, worst sample worse by
-       and 128 units, detector 4 units                   below 40), sigma 7.0 %; I0 sigma 2.4 %      over a tenth of the miss
+1      damping reference of vbn0 from 8 to 32 N units    ss_cold 38.12 to 44.02 MHz (2 of 10 below   no, see below
+       and from 2 to 8 P units, the beta helper load     40), sigma 4.6 %, Q sigma 2.8 %; ff_hot
+       and compensation capacitor scaled alike,          55.47 to 63.56 MHz (5 of 10 above 60),
+       reference cascode 4 um                            sigma 4.2 %, Q sigma 2.7 %; nominal
+                                                         cutoff and Q unchanged; wake, startup,
+                                                         idle, sleep, loops and mode benches met
+                                                         at every corner
+1a     the same with the reference cascode at 8 or 2 um  at 8 um the power-up ramp stopped in the    no
+                                                         cascode gate replica (xq_cg1) for ss_cold
+                                                         samples 5 and 8, at 4 um the model
+                                                         bench's split fixture found no operating
+                                                         point at ss_cold there, and at 2 um the
+                                                         startup bench stopped there at tt with a
+                                                         10 ns ramp
+2      attempt 1 and the PTAT pair from 8 and 64 to 16   ss_cold 35.23 to 43.43 MHz (6 of 10         no, more samples below
+       and 128 units, detector 4 units                   below 40), sigma 7.0 %; I0 sigma 2.4 %      40 MHz
                                                          against 3.0 %; ff_hot not run
 3      attempt 1 and every chain group doubled at the    integrator 2 excess phase 1.56 to 2.00      no, would need the core
        same ratios (core copies and followers 16 to 32   degrees, its loss 0.42 to 0.65 MHz,         redrawn with 128 more units
@@ -95,10 +99,15 @@ No.    Change                                            Result                 
 4. State
 --------
 
-Attempt 1 stands. With it the row gives 38.12 MHz at ss_cold and
-63.56 MHz at ff_hot as its worst samples, 7 of 20 outside the window against
-9 of 20 before, and it stays in signoff/pending with those figures. Every
-remaining term sits in the chains and the PTAT pair, each under 3 % alone,
-and together they leave a cutoff sigma of about 4 % against the 1.1 % that
-the margin of section 1 allows. The trim of the capacitor bank brings each
-die to 50 MHz +- 3 % at test, which does not meet the untrimmed row.
+No attempt stands, and the row stays in signoff/pending with the figures of
+the landed circuit, 37.08 MHz at ss_cold and 64.97 MHz at ff_hot as its
+worst samples, 9 of 20 outside the window. Attempt 1 is the best measured
+one and works on the cause, but the reference's cascode gate replica
+(xq_cg1), which has stopped the simulator before (failure note on the ac
+samples' operating point), stopped a run of some
+bench at every cascode size tried, and a row that can't run fails. Making
+that replica converge in every deck would come first in a next try. Even
+with attempt 1, the chains and the PTAT pair leave a cutoff sigma of about
+4 % against the 1.1 % that the margin of section 1 allows. The trim of the
+capacitor bank brings each die to 50 MHz +- 3 % at test, which does not
+meet the untrimmed row.

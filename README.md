@@ -79,8 +79,8 @@ with the same run's transistors. The last column names the run:
 
 The cutoff_mismatch figure is from the typical corner only. The
 untrimmed cutoff under mismatch fails at ss_cold and ff_hot, where ten
-fixed-seed samples of the ac bench give 38.12 to 44.02 MHz (2 of 10 below
-40 MHz) and 55.47 to 63.56 MHz (5 of 10 above 60 MHz), from the row
+fixed-seed samples of the ac bench give 37.08 to 45.08 MHz (4 of 10 below
+40 MHz) and 53.64 to 64.97 MHz (5 of 10 above 60 MHz), from the row
 cutoff_mismatch_corners (datasheet section 5). The vce_wake figure is for a
 wake in long range. A wake in short range puts 1.513 V on the chain
 junctions of integrator 1 at ss_cold and fails the limit (mode_change_vce).
