@@ -179,49 +179,52 @@ bank's circuit commit, run B ``signoff run signoff/gyro_core.toml`` on the
 same circuit (SIGNOFF PASS), and run C ``signoff sim
 signoff/gyrologfilter.toml loops`` at each corner after the loops bench got
 its operating point hints, because run A's loops bench had timed out at
-ff_hot. Two requirements of the specification fail. The untrimmed cutoff
-under mismatch fails at ss_cold and ff_hot, where ten fixed-seed samples
-give 37.08 to 45.08 MHz (4 of 10 below 40 MHz) and 53.64 to 64.97 MHz (5
+ff_hot. Run D is ``signoff sim signoff/gyro_core.toml ac --corner
+ss_cold,ff_hot --samples 10`` on the same circuit, for the row
+cutoff_mismatch_corners, which was added after run B. Two requirements of
+the specification fail. The untrimmed cutoff under mismatch fails at
+ss_cold and ff_hot, where ten fixed-seed samples give 37.08 to 45.08 MHz (4 of 10 below 40 MHz) and 53.64 to 64.97 MHz (5
 of 10 above 60 MHz, section 5), and the cutoff_mismatch figure below is
 from the typical corner only. The vce_wake figure is for a wake in long
 range. A wake in short range puts 1.513 V on the chain junctions of
 integrator 1 at ss_cold and fails the VCE row (mode_change_vce, section
 9.5). Every other row is met.
 
-======================  ===============================  =========  =======================  ======================  ===
-Row                     Limit                            Worst      Where                    Spread                  Run
-======================  ===============================  =========  =======================  ======================  ===
-cutoff                  at least 40, at most 60 MHz      40.86      ss_cold                  40.86 to 59.01          A
-thd                     at most -35 dBc                  -47.3      ss_cold vcm_in=1.65      -52.12 to -47.3         A
-function_tt             at most 10 %                     3.243      tt                                               A
-function                at most 5 %                      2.244      ss_cold                  1.348 to 2.244          A
-vce_tone                at most 1.5 V                    1.193      tt vcm_in=1.35           1.024 to 1.193          A
-vce_wake                at most 1.5 V                    1.474      ss_cold vcm_in=1.35      1.256 to 1.474          A
-supply                  at most 4 mA                     2.34       tt                                               A
-powerdown               at most 5 uA                     0.084      ff_hot                                           A
-wakeup                  at most 500 ns                   102.6      ss_cold vcm_in=1.35      84.06 to 102.6          A
-stability               at least 45 deg                  49.93      ff_hot                   49.93 to 55.26          C
-startup                 at least 5 uA                    6.965      ss_cold tramp_us=0.01    6.965 to 14.8           A
-model                   at most 5 %                      0.5324     ss_cold                  0.2156 to 0.5324        A
-dynamic_range           at least 50 dB (stretch)         52.4       ff_hot                   52.4 to 53.74           A
-peaking_short           at most 1 dB                     0.001593   tt sr=1                  0.0003186 to 0.001593   A
-thd_short               at most -35 dBc                  -47.15     ss_cold sr=1 vcm_in=1.5  -51.41 to -47.15        A
-vce_short               at most 1.5 V                    1.127      tt sr=1 vcm_in=1.5       1.085 to 1.127          A
-mode_change             at most 500 ns                   99.08      ss_cold                  84.27 to 99.08          A
-mode_change_vce         at most 1.5 V                    1.513      ss_cold                  1.257 to 1.513          A
-dynamic_range_short     at least 47 dB (stretch)         49.43      ff_hot sr=1              49.43 to 50.69          A
-trimmed                 at least 48.5, at most 51.5 MHz  49.15      ss_cold                  49.15 to 50.24          A
-trimmed_short           at least 97, at most 103 MHz     99.22      ss_cold                  99.22 to 99.59          A
-trimmed_mismatch        at least 48.5, at most 51.5 MHz  49.45      ss_cold sample 2         49.45 to 50.14          A
-trimmed_short_mismatch  at least 97, at most 103 MHz     98.1       ss_cold sample 2         98.1 to 100.4           A
-trim_steps              at most 2.5 %                    2.47       tt                                               A
-trim_steps_fall         at least 0 %                     1.857      tt                                               A
-cutoff                  at least 40, at most 60 MHz      40.86      ss_cold                  40.86 to 59.01          B
-cutoff_crossings        at least 40, at most 60 MHz      40.73      ss_cold temp=125         40.73 to 59.2           B
-cutoff_mismatch         at least 40, at most 60 MHz      40.26      tt sample 24             40.26 to 56.34          B
-peaking                 at most 1 dB                     0.0006548  tt                       0.0001682 to 0.0006548  B
-peaking_crossings       at most 1 dB                     0.00139    tt temp=125              0.0001682 to 0.00139    B
-======================  ===============================  =========  =======================  ======================  ===
+=======================  ===============================  =========  =======================  ======================  ===
+Row                      Limit                            Worst      Where                    Spread                  Run
+=======================  ===============================  =========  =======================  ======================  ===
+cutoff                   at least 40, at most 60 MHz      40.86      ss_cold                  40.86 to 59.01          A
+thd                      at most -35 dBc                  -47.3      ss_cold vcm_in=1.65      -52.12 to -47.3         A
+function_tt              at most 10 %                     3.243      tt                                               A
+function                 at most 5 %                      2.244      ss_cold                  1.348 to 2.244          A
+vce_tone                 at most 1.5 V                    1.193      tt vcm_in=1.35           1.024 to 1.193          A
+vce_wake                 at most 1.5 V                    1.474      ss_cold vcm_in=1.35      1.256 to 1.474          A
+supply                   at most 4 mA                     2.34       tt                                               A
+powerdown                at most 5 uA                     0.084      ff_hot                                           A
+wakeup                   at most 500 ns                   102.6      ss_cold vcm_in=1.35      84.06 to 102.6          A
+stability                at least 45 deg                  49.93      ff_hot                   49.93 to 55.26          C
+startup                  at least 5 uA                    6.965      ss_cold tramp_us=0.01    6.965 to 14.8           A
+model                    at most 5 %                      0.5324     ss_cold                  0.2156 to 0.5324        A
+dynamic_range            at least 50 dB (stretch)         52.4       ff_hot                   52.4 to 53.74           A
+peaking_short            at most 1 dB                     0.001593   tt sr=1                  0.0003186 to 0.001593   A
+thd_short                at most -35 dBc                  -47.15     ss_cold sr=1 vcm_in=1.5  -51.41 to -47.15        A
+vce_short                at most 1.5 V                    1.127      tt sr=1 vcm_in=1.5       1.085 to 1.127          A
+mode_change              at most 500 ns                   99.08      ss_cold                  84.27 to 99.08          A
+mode_change_vce          at most 1.5 V                    1.513      ss_cold                  1.257 to 1.513          A
+dynamic_range_short      at least 47 dB (stretch)         49.43      ff_hot sr=1              49.43 to 50.69          A
+trimmed                  at least 48.5, at most 51.5 MHz  49.15      ss_cold                  49.15 to 50.24          A
+trimmed_short            at least 97, at most 103 MHz     99.22      ss_cold                  99.22 to 99.59          A
+trimmed_mismatch         at least 48.5, at most 51.5 MHz  49.45      ss_cold sample 2         49.45 to 50.14          A
+trimmed_short_mismatch   at least 97, at most 103 MHz     98.1       ss_cold sample 2         98.1 to 100.4           A
+trim_steps               at most 2.5 %                    2.47       tt                                               A
+trim_steps_fall          at least 0 %                     1.857      tt                                               A
+cutoff                   at least 40, at most 60 MHz      40.86      ss_cold                  40.86 to 59.01          B
+cutoff_crossings         at least 40, at most 60 MHz      40.73      ss_cold temp=125         40.73 to 59.2           B
+cutoff_mismatch          at least 40, at most 60 MHz      40.26      tt sample 24             40.26 to 56.34          B
+peaking                  at most 1 dB                     0.0006548  tt                       0.0001682 to 0.0006548  B
+peaking_crossings        at most 1 dB                     0.00139    tt temp=125              0.0001682 to 0.00139    B
+cutoff_mismatch_corners  at least 40, at most 60 MHz      64.97      ff_hot sample 3          37.08 to 64.97          D
+=======================  ===============================  =========  =======================  ======================  ===
 
 The smallest phase margin is the splitter's loop, among the eight loops
 that the loops bench breaks. The dynamic ranges are estimates from the idle

@@ -43,6 +43,9 @@ with the same run's transistors. The last column names the run:
 - C: `signoff sim signoff/gyrologfilter.toml loops` at each corner, after
   the loops bench got its operating point hints; run A's loops bench had
   timed out at ff_hot before that change.
+- D: `signoff sim signoff/gyro_core.toml ac --corner ss_cold,ff_hot
+  --samples 10` on the same circuit, for the row cutoff_mismatch_corners,
+  which was added to the drawn core's configuration after run B.
 
 | Row | Limit | Worst | Where | Spread | Run |
 |---|---|---|---|---|---|
@@ -76,6 +79,7 @@ with the same run's transistors. The last column names the run:
 | cutoff_mismatch | at least 40, at most 60 MHz | 40.26 | tt sample 24 | 40.26 to 56.34 | B |
 | peaking | at most 1 dB | 0.0006548 | tt | 0.0001682 to 0.0006548 | B |
 | peaking_crossings | at most 1 dB | 0.00139 | tt temp=125 | 0.0001682 to 0.00139 | B |
+| cutoff_mismatch_corners | at least 40, at most 60 MHz | 64.97 | ff_hot sample 3 | 37.08 to 64.97 | D |
 
 The cutoff_mismatch figure is from the typical corner only. The
 untrimmed cutoff under mismatch fails at ss_cold and ff_hot, where ten
