@@ -62,11 +62,7 @@ STEP_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32)
 # The sweep starts far enough below every cutoff that its first point is the
 # DC gain within 0.001 dB.
 SWEEP        = "ac dec 40 2meg 400meg"
-# A live die's DC gain spreads with mismatch and corner (0.063 to 0.099 seen
-# on mismatch samples, 7 % sigma), while a reference left in its
-# zero-current state is off by a factor of about two, so the guard against
-# that state sits between the two.
-GAIN_TOLERANCE = 0.4
+GAIN_TOLERANCE = 0.2
 SUPPLY_DROP  = 0.01         # of vdd, across the harness's 1 ohm
 STEP_TIMEOUT = 600          # s, one analysis with its reset
 RUN_TIMEOUT  = 3600         # s, a whole ngspice run

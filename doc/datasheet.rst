@@ -704,10 +704,9 @@ ss_cold  9 of 10   37.09 to 45.07       49.00 to 49.99       75.60 to 92.57     
 Every figure is in MHz, and every trimmed one lies within +- 3 %. Sample 5
 at ss_cold gave no figure and stands as a listed miss: the DC gain of its
 default-code run at 27 C came out at 0.0624 against 0.080 nominal, outside
-the trim bench's guard against a wrong operating point as it stood then
-(20 %), and the run stopped there. The guard now admits 40 %, because the
-ac bench's mismatch samples spread the DC gain with 7 % sigma, and this
-sample has not been run again.
+the trim bench's 20 % guard against a wrong operating point, and the run
+stopped there. Whether that gain is the sample's own or a wrong operating
+point has not been checked.
 
 9.3 Cutoff against code
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -272,14 +272,6 @@ def test_record_cutoff_refuses_a_dead_state(tmp_path, gain):
         trim.record_cutoff(tmp_path / "r.txt")
 
 
-# the DC gains of two live mismatch samples at the slow and fast corners
-@pytest.mark.parametrize("gain", [0.0624, 0.0993])
-def test_record_cutoff_takes_a_live_mismatch_sample(tmp_path, gain):
-    write_record(tmp_path / "r.txt", 47.0, gain)
-    assert trim.record_cutoff(tmp_path / "r.txt") == pytest.approx(47.0,
-                                                                   rel=2e-3)
-
-
 LOG = """\
 trim-step ramp
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
